@@ -1,0 +1,110 @@
+Seltide dummy write bench, write completion of the dummy column and sequencer at row 15
+
+* DESIGN
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES
+Vcore vdd 0 {vdd}
+Vperiphery vddp 0 {vdd}
+Varray vdda 0 {vdd}
+Vdrive vdrive 0 {vdd}
+
+* TIMING
+* The first write opens row 15, the second keeps it shut. REQ is held 10 ns, well past WDONE,
+* so a write that never completes shows as no WDONE in its window.
+.param edge = 50p
+.param t_ready = 2n
+.param t_first = 4n
+.param t_second = 20n
+.param t_hold = 10n
+.param t_setup = 0.5n
+.param t_stop = 36n
+
+* DRIVERS
+* PD high, then low for ready. RW falls for both writes. SELECT opens row 15 in the first write alone.
+Vpd_source pd_ramp 0 PWL(0 {vdd} {t_ready} {vdd} {t_ready+edge} 0)
+Vrw_source rw_ramp 0 PWL(0 {vdd} {t_first-t_setup} {vdd} {t_first-t_setup+edge} 0)
+Vreq_source req_ramp 0 PWL(0 0 {t_first} 0 {t_first+edge} {vdd} {t_first+t_hold} {vdd} {t_first+t_hold+edge} 0
++ {t_second} 0 {t_second+edge} {vdd} {t_second+t_hold} {vdd} {t_second+t_hold+edge} 0)
+Vselect_source select_ramp 0 PWL(0 0 {t_first-t_setup} 0 {t_first-t_setup+edge} {vdd}
++ {t_first+t_hold+t_setup} {vdd} {t_first+t_hold+t_setup+edge} 0)
+xdrive_pd pd_ramp 0 0 vdrive vdrive pd sky130_fd_sc_hd__buf_2
+xdrive_rw rw_ramp 0 0 vdrive vdrive rw sky130_fd_sc_hd__buf_2
+xdrive_req req_ramp 0 0 vdrive vdrive req sky130_fd_sc_hd__buf_2
+xdrive_select select_ramp 0 0 vdrive vdrive select sky130_fd_sc_hd__buf_2
+* No column completes in a write, so RDONE stays low.
+xhold_rdone vdd 0 0 vdd vdd rdone sky130_fd_sc_hd__inv_1
+
+* SEQUENCER
+xsequencer req rw pd rdone det bld blbd pcb rst wlen we rden wdone ackb vdd 0 sequencer
+
+* ROW 15 DRIVER
+* The last two stages of a row driver, with select and enable as the NAND inputs.
+xgate_p_select wlb select vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+xgate_p_enable wlb wlen vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+xgate_n_enable wlb wlen gate_stack 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+xgate_n_select gate_stack select 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+xdrive_p wl15 wlb vddp vddp sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+xdrive_n wl15 wlb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+
+* DUMMY COLUMN
+* Rows 0 to 14 are tied low, where their drivers would hold them.
+xdummy 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
++ bld blbd pcb rst we rden sae det done vddp vdda 0 dummy_column
+
+* LOADS
+* Word line wire to the far cell, dummy bitline wire, and the column loads of the sixteen data columns.
+cwire_wl15 wl15 0 10f
+cwire_bld bld 0 6.4f
+cwire_blbd blbd 0 6.4f
+cwire_done done 0 6.4f
+cload_sae sae 0 200f
+cload_we we 0 100f
+cload_pcb pcb 0 65f
+
+* RUN
+.save v(req) v(rw) v(pd) v(select) v(wdone) v(det) v(done) v(we) v(wlen) v(pcb) v(rst) v(sae)
+.save v(bld) v(blbd) v(wl15) v(ackb) v(xdummy.xcell15.q) v(xdummy.xcell15.qb)
+.save v(xdummy.load_left) v(xdummy.load_right) v(xsequencer.ready)
+.csparam half = {vdd/2}
+.csparam first_start = {t_first}
+.csparam first_end = {t_first+t_hold}
+.csparam second_start = {t_second}
+.csparam stop = {t_stop}
+.control
+set num_threads=1
+set filetype=binary
+tran 2p $&stop 0 5p
+write dummy_write.raw
+* FIRST WRITE
+* Each figure is printed only when its edges fall inside the write, so a hang prints nothing.
+* The edge times are kept out of the printed figures.
+let window = (time ge first_start) * (time le first_end)
+let wdone_seen = vecmax(window * v(wdone)) gt half
+let flip_seen = vecmin(v(xdummy.xcell15.q) + 2 * half * (1 - window)) lt half
+if wdone_seen
+  meas tran req_rise when v(req)=$&half rise=1 from=$&first_start to=$&first_end > /dev/null
+  meas tran wdone_rise when v(wdone)=$&half rise=1 from=$&first_start to=$&first_end > /dev/null
+  meas tran blbd_at_wdone find v(blbd) when v(wdone)=$&half rise=1 from=$&first_start to=$&first_end > /dev/null
+  let write_detect_ns = 1e9 * (wdone_rise - req_rise)
+  let blbd_at_wdone_v = blbd_at_wdone
+  print write_detect_ns
+  print blbd_at_wdone_v
+  if flip_seen
+    meas tran flip_fall when v(xdummy.xcell15.q)=$&half fall=1 from=$&first_start to=$&first_end > /dev/null
+    let flip_to_wdone_ns = 1e9 * (wdone_rise - flip_fall)
+    print flip_to_wdone_ns
+  else
+    echo first write: the dummy cell of row 15 did not flip
+  end
+else
+  echo first write: no WDONE before REQ fell
+end
+* SECOND WRITE
+* Row 15 stays shut, so nothing may lift BLBD back to the detector.
+meas tran wdone_peak max v(wdone) from=$&second_start to=$&stop > /dev/null
+let false_wdone = wdone_peak gt half
+print false_wdone
+.endc
+
+.end

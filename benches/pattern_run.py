@@ -1,0 +1,104 @@
+"""Pattern bench as two ngspice runs, checkerboard and inverse, judged together by pattern_measure."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import pattern_measure  # noqa: E402
+
+PASSES = ("checkerboard", "inverse")
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+class RunError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"{name} is not set")
+    return value
+
+
+def pass_deck(template, name, header, netlist):
+    """The pattern deck for one pass, with the run's models and cells and that pass's master and array."""
+    lines = template.splitlines()
+    title, body = lines[0], "\n".join(lines[1:])
+    body = body.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", environment("PDK_ROOT"))
+    # ngspice lowercases the d_cosim path, so the master is linked into the run folder under a plain name.
+    master = f"{ROOT}/build/benches/master.vvp"
+    if master not in body:
+        raise RunError("the pattern deck names no $ROOT/build/benches/master.vvp")
+    body = body.replace(master, "master.vvp")
+    if name == "inverse":
+        # The inverse pass starts from the checkerboard that the first pass leaves in the array.
+        body = re.sub(r"(\.qb?\))=(0|\{vdd\})",
+                      lambda match: match.group(1) + ("={vdd}" if match.group(2) == "0" else "=0"),
+                      body)
+    return f"{title}, {name} pass\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def start(folder, name, deck):
+    master = ROOT / "build" / "benches" / f"master_{name}.vvp"
+    if not master.is_file():
+        raise RunError(f"{master} is not built, run make build")
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "master.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(master)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / "deck.sp").write_text(deck)
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+
+def check(folder, process):
+    text = (folder / "run.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise RunError(f"ngspice exited with {process.returncode} in {folder}")
+    errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if errors:
+        raise RunError(f"ngspice reported an error in {folder}: {errors[0].strip()}")
+    raw = folder / "pattern.raw"
+    if not raw.is_file():
+        raise RunError(f"no pattern.raw in {folder}")
+    return raw
+
+
+def main():
+    try:
+        run_folder = Path(environment("SIGNOFF_DIR"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        template = (ROOT / "benches" / "pattern.sp").read_text()
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        runs = {name: start(run_folder / name, name, pass_deck(template, name, header, netlist))
+                for name in PASSES}
+        for name, process in runs.items():
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            print(f"{name} pass: {usage.ru_utime + usage.ru_stime:.0f} s of CPU", file=sys.stderr)
+        raws = [check(run_folder / name, process) for name, process in runs.items()]
+        results = []
+        for raw in raws:
+            shakes, found, left_out = pattern_measure.measure(pattern_measure.Waves(str(raw), vdd))
+            results.append((found, left_out))
+        figures, unmeasured = pattern_measure.merge(results)
+    except (RunError, pattern_measure.RawError, OSError, ValueError) as error:
+        print(f"pattern_run: error: {error}", file=sys.stderr)
+        return 1
+    for name, reason in unmeasured.items():
+        print(f"{name} not measured, {reason}", file=sys.stderr)
+    for name, value in figures.items():
+        print(pattern_measure.show(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

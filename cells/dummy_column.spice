@@ -1,0 +1,73 @@
+* dummy_column
+* One dummy cell per row at the far end of the word lines. The dummy cell rests at QB = 0, so a read discharges BLBD.
+* A write drives BLD low and flips it, and its flip-sense device then pulls the precharged DONE line low.
+.subckt dummy_cell WL BL BLB RST DONE VDD VSS
+* Same devices as the bitcell, so the dummy tracks a data cell.
+Xpull_down_left Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+Xpull_down_right QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+Xpull_up_left Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xpull_up_right QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xaccess_left BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xaccess_right BLB WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* Reset beats the pull-up by about 3 to 1 and restores QB = 0 within 0.1 ns.
+Xreset QB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+* Minimum size, so it loads QB like a data cell's neighbour and conducts only once QB is well past its trip.
+Xflip_sense DONE QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+.ends
+
+.subckt dummy_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ BLD BLBD PCB RST WE RDEN SAE DET DONE VDD VDDA VSS
+* DUMMY CELLS
+Xcell0 WL0 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell1 WL1 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell2 WL2 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell3 WL3 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell4 WL4 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell5 WL5 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell6 WL6 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell7 WL7 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell8 WL8 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell9 WL9 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell10 WL10 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell11 WL11 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell12 WL12 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell13 WL13 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell14 WL14 BLD BLBD RST DONE VDDA VSS dummy_cell
+Xcell15 WL15 BLD BLBD RST DONE VDDA VSS dummy_cell
+
+* DATA COLUMN LOADS
+Xprecharge PCB BLD BLBD VDD precharge
+* The write driver with D tied low pulls BLD in every write and loads BLBD as in a data column.
+Xwrite WE VSS BLD BLBD VDD VSS write_driver
+* Sense amplifier input load. The latch devices are kept for their capacitance only, with source tied to drain,
+* because a live latch would charge BLBD in a write while both dummy bitlines are low and fake a flip.
+Xload_isolation_left BLD SAE LOAD_LEFT VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+Xload_isolation_right BLBD SAE LOAD_RIGHT VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+Xload_latch_n_left LOAD_LEFT LOAD_RIGHT LOAD_LEFT VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xload_latch_n_right LOAD_RIGHT LOAD_LEFT LOAD_RIGHT VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xload_latch_p_left LOAD_LEFT LOAD_RIGHT LOAD_LEFT VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xload_latch_p_right LOAD_RIGHT LOAD_LEFT LOAD_RIGHT VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
+
+* READ TRIGGER
+* TRIGGER = NOR(BLBD, RDENB). An lvt PMOS against a weak long NMOS puts the BLBD threshold near 1.2 V at tt
+* and 1.0 V at ss_cold, so the dummy bitline drops about 0.6 V before SAE.
+Xenable_invert_p RDENB RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+Xenable_invert_n RDENB RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xtrigger_p_enable TRIGGER_STACK RDENB VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+Xtrigger_p_bitline TRIGGER BLBD TRIGGER_STACK VDD sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.81 as=0.81 pd=6.54 ps=6.54
+Xtrigger_n_bitline TRIGGER BLBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xtrigger_n_enable TRIGGER RDENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* SAE DRIVER
+* SAE loads 16 sense amplifiers and the word-line off gate, about 200 fF with wire.
+Xsae_first_p TRIGGERB TRIGGER VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.675 as=0.675 pd=5.54 ps=5.54
+Xsae_first_n TRIGGERB TRIGGER VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3375 as=0.3375 pd=3.04 ps=3.04
+Xsae_last_p SAE TRIGGERB VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 m=2 ad=1.35 as=1.35 pd=10.54 ps=10.54
+Xsae_last_n SAE TRIGGERB VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.54 ps=10.54
+
+* WRITE DONE LINE
+* Precharged between accesses and left floating through them. Only a flipped dummy cell pulls it down, and no
+* reset cell conducts, so DET cannot rise before the addressed dummy cell has flipped.
+Xdone_precharge DONE PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xdone_sense_p DET DONE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+Xdone_sense_n DET DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
+.ends

@@ -1,0 +1,97 @@
+"""Tests of the corner crossing script."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import crossings  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURES = ["trigger_threshold_v", "done_threshold_v"]
+
+
+def reversed_lines(text):
+    return "\n".join(reversed(text.splitlines()))
+
+
+def test_row_read_by_name_in_both_orders():
+    text = (CASES / "crossings_rows.log").read_text()
+    for output in (text, reversed_lines(text)):
+        snm = crossings.parse_row(output, "read_snm")
+        offset = crossings.parse_row(output, "sense_offset_sigma")
+        assert snm == {"value": 90.5, "unit": "mV", "limit": "at least 100", "status": "missed on the schematic"}
+        assert offset["value"] == 4.752429 and offset["status"] == "met on the schematic"
+
+
+def test_row_garbled_value_fails():
+    with pytest.raises(ValueError, match="unparsed"):
+        crossings.parse_row((CASES / "crossings_row_garbled.log").read_text(), "read_snm")
+
+
+def test_row_missing_fails():
+    with pytest.raises(ValueError, match="found 0"):
+        crossings.parse_row((CASES / "crossings_figures.log").read_text(), "read_snm")
+
+
+def test_figures_of_the_named_corner_in_both_orders():
+    # ff_hot is a prefix of ff_hot_low, so each must find its own line.
+    text = (CASES / "crossings_figures.log").read_text()
+    for output in (text, reversed_lines(text)):
+        hot = crossings.parse_figures(output, "thresholds", "ff_hot", FIGURES)
+        low = crossings.parse_figures(output, "thresholds", "ff_hot_low", FIGURES)
+        assert hot == {"trigger_threshold_v": 1.5012, "done_threshold_v": 0.8833}
+        assert low == {"trigger_threshold_v": 1.3105, "done_threshold_v": 0.7021}
+
+
+def test_figures_failed_run_fails():
+    with pytest.raises(ValueError, match="unparsed"):
+        crossings.parse_figures((CASES / "crossings_figures_failed.log").read_text(), "thresholds", "ss_cold",
+                                FIGURES)
+
+
+def test_figures_missing_name_fails():
+    with pytest.raises(ValueError, match="done_threshold_v"):
+        crossings.parse_figures((CASES / "crossings_figures_missing.log").read_text(), "thresholds", "ss_cold",
+                                FIGURES)
+
+
+def test_figures_missing_corner_fails():
+    with pytest.raises(ValueError, match="found 0"):
+        crossings.parse_figures((CASES / "crossings_figures.log").read_text(), "thresholds", "ss_cold", FIGURES)
+
+
+def test_failed_simulation_fails(monkeypatch, tmp_path):
+    def failing(command, **options):
+        return subprocess.CompletedProcess(command, 1, "thresholds ss_cold: ngspice: Error", "")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings.subprocess, "run", failing)
+    with pytest.raises(RuntimeError, match="failed"):
+        crossings.simulate("thresholds", "ss_cold", [])
+
+
+def test_table_marks_runs_left_out():
+    all_corners = crossings.corners()
+    results = {("thresholds", name): {"trigger_threshold_v": 1.0, "done_threshold_v": 0.75}
+               for name in crossings.LOCKED + crossings.CROSSINGS}
+    results[("read_snm", "ss_hot")] = {"value": 250.04, "unit": "mV", "limit": "at least 100",
+                                       "status": "met on the schematic"}
+    lines = crossings.table(results, all_corners).splitlines()
+    assert len(lines) == 2 + len(crossings.LOCKED) + len(crossings.CROSSINGS)
+    ss_hot = next(line for line in lines if line.startswith("| ss_hot |"))
+    assert "| ss | 1.62 | 125 | 250.0 (met on the schematic) | not run | 1.000 | 0.750 |" in ss_hot
+    tt = next(line for line in lines if line.startswith("| tt |"))
+    assert "| not run | not run |" in tt
+
+
+def test_table_without_thresholds_fails():
+    with pytest.raises(KeyError):
+        crossings.table({}, crossings.corners())
+
+
+def test_crossing_corners_in_configuration():
+    all_corners = crossings.corners()
+    assert set(crossings.LOCKED + crossings.CROSSINGS) <= set(all_corners)
+    assert all_corners["ff_hot_low"]["process"] == "ff" and all_corners["ff_hot_low"]["vdd"] == 1.62
+    assert all_corners["fs_cold"]["temp"] == -40
