@@ -113,16 +113,17 @@ def cell_name(row, column):
 
 
 class Waves:
-    """The vectors the figures need, from the first transient plot."""
+    """The vectors a bench's figures need, from the first transient plot."""
 
-    def __init__(self, path, vdd):
+    def __init__(self, path, vdd, wanted=None):
         plots = [plot for plot in read_raw(path) if plot["names"][0] == "time"]
         if not plots:
             raise RawError(f"{path}: no transient plot with a time vector")
         plot = plots[0]
         if plot["complex"]:
             raise RawError(f"{path}: transient plot holds complex values")
-        wanted = vector_names()
+        if wanted is None:
+            wanted = vector_names()
         index = {name: position for position, name in enumerate(plot["names"])}
         missing = [name for name in wanted if name not in index]
         if missing:
@@ -139,6 +140,7 @@ class Waves:
         self.vectors = {name: columns[:, position] for position, name in enumerate(wanted)}
         self.vdd = vdd
         self.half = vdd / 2
+        self.end = float(self.time[-1])
         self.found = {}
 
     def at(self, name, when):

@@ -9,11 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pattern_measure import RawError, crossings, read_raw  # noqa: E402
+from pattern_measure import RawError, Waves, cell_name, count_in, first_in, pins  # noqa: E402
 
 BITS = 16
 ADDRESS_BITS = 4
-HYSTERESIS = 0.05  # share of supply an edge must fall back before it counts again
 VALID = 0.10  # share of supply within which Q must sit at its rail when ACK crosses half supply
 
 # SEQUENCE
@@ -36,10 +35,6 @@ KEPT = (4, 5)  # the word at this write's address must hold until the next hands
 
 # WAVEFORMS
 
-def cell_name(row, column):
-    return f"v(xdut.xarray.xcell_{row}_{column}.q)"
-
-
 def bitline_names():
     return [f"v(xdut.{side}{column})" for side in ("bl", "blb") for column in range(BITS)]
 
@@ -52,67 +47,6 @@ def vector_names():
     rows = sorted({address for _, address, _, _ in SEQUENCE})
     names += [cell_name(row, column) for row in rows for column in range(BITS)]
     return names
-
-
-class Waves:
-    """The vectors the figures need, from the first transient plot."""
-
-    def __init__(self, path, vdd):
-        plots = [plot for plot in read_raw(path) if plot["names"][0] == "time"]
-        if not plots:
-            raise RawError(f"{path}: no transient plot with a time vector")
-        plot = plots[0]
-        if plot["complex"]:
-            raise RawError(f"{path}: transient plot holds complex values")
-        wanted = vector_names()
-        index = {name: position for position, name in enumerate(plot["names"])}
-        missing = [name for name in wanted if name not in index]
-        if missing:
-            more = f" and {len(missing) - 5} more" if len(missing) > 5 else ""
-            raise RawError(f"{path}: lacks vector {', '.join(missing[:5])}{more}")
-        if plot["points"] < 2:
-            raise RawError(f"{path}: fewer than two time points")
-        columns = np.asarray(plot["data"][:, [index[name] for name in wanted]], dtype=float)
-        if not np.all(np.isfinite(columns)):
-            raise RawError(f"{path}: holds values that are not finite")
-        self.time = columns[:, 0]
-        if np.any(np.diff(self.time) < 0):
-            raise RawError(f"{path}: time does not increase")
-        self.vectors = {name: columns[:, position] for position, name in enumerate(wanted)}
-        self.vdd = vdd
-        self.half = vdd / 2
-        self.end = float(self.time[-1])
-
-    def at(self, name, when):
-        return float(np.interp(when, self.time, self.vectors[name]))
-
-    def high(self, name, when):
-        return self.at(name, when) > self.half
-
-    def rises(self, name):
-        return crossings(self.time, self.vectors[name], self.half, HYSTERESIS * self.vdd, True)
-
-    def falls(self, name):
-        return crossings(self.time, self.vectors[name], self.half, HYSTERESIS * self.vdd, False)
-
-    def window(self, name, start, end):
-        """Values from start to end, the ends interpolated."""
-        inside = (self.time > start) & (self.time < end)
-        return np.concatenate(([self.at(name, start)], self.vectors[name][inside],
-                               [self.at(name, end)]))
-
-
-def first_in(times, start, end):
-    inside = times[(times >= start) & (times < end)]
-    return float(inside[0]) if inside.size else None
-
-
-def count_in(times, start, end):
-    return int(np.count_nonzero((times >= start) & (times < end)))
-
-
-def pins(waves, bus, width, when):
-    return sum(waves.high(f"v({bus}{bit})", when) << bit for bit in range(width))
 
 
 def row_word(waves, row, when):
@@ -269,11 +203,11 @@ def measure(waves):
         for column in range(BITS):
             if column in unflipped.get(write, ()):
                 continue
-            values = waves.window(cell_name(keep.address, column), start, stop)
+            name = cell_name(keep.address, column)
             if (keep.word >> column) & 1:
-                lost = np.min(values) <= waves.half
+                lost = waves.lowest(name, start, stop) <= waves.half
             else:
-                lost = np.max(values) >= waves.half
+                lost = waves.highest(name, start, stop) >= waves.half
             if lost:
                 note(f"cell {column} of address {keep.address} changes between "
                      f"{start * 1e9:.4f} and {stop * 1e9:.4f} ns")
@@ -338,7 +272,7 @@ def main(argv=None):
                 raise RawError("no supply given and SIGNOFF_VDD is not a number") from None
         if not vdd > 0:
             raise RawError(f"supply {vdd} V is not positive")
-        shakes, figures = measure(Waves(path, vdd))
+        shakes, figures = measure(Waves(path, vdd, vector_names()))
     except RawError as error:
         print(f"startup_measure: error: {error}", file=sys.stderr)
         return 1

@@ -10,8 +10,10 @@ Vdone DONE_FORCED 0 {vdd}
 Vsupply VDD 0 {vdd}
 Vground VSS 0 0
 * SOLVER
-* With gmin stepping on, ngspice falls back to it at most sweep points, which plain Newton solves,
-* and in one trial it returned a false point that read as a trigger 0.3 V low.
+* Under the sign-off's settings Newton fails at most sweep points of this column, and gmin stepping
+* once returned a false point that read as a trigger 0.3 V low. Source stepping solves every point
+* but slowly, so each threshold is found by a coarse sweep and then a fine one around its crossing,
+* and a sweep that crosses half supply other than once voids the figure.
 .option gminsteps=0
 .control
 set num_threads=1
@@ -22,12 +24,56 @@ let half = v(vdd) / 2
 set half = $&half
 * READ TRIGGER
 * TRIGGER falls as BLBD rises, with the write-done line high.
-dc vbitline 0 $vmax 1m
-meas dc trigger_threshold_v when v(xcolumn.trigger)=$half fall=1
+dc vbitline 0 $vmax 20m
+let above = v(xcolumn.trigger) gt $half
+let count = length(above)
+let flips = abs(above[1,count-1] - above[0,count-2])
+let crossings = mean(flips) * length(flips)
+if crossings = 1
+  meas dc trigger_near when v(xcolumn.trigger)=$half fall=1
+  let low = trigger_near - 30m
+  let high = trigger_near + 30m
+  set low = $&low
+  set high = $&high
+  dc vbitline $low $high 0.5m
+  let above = v(xcolumn.trigger) gt $half
+  let count = length(above)
+  let flips = abs(above[1,count-1] - above[0,count-2])
+  let crossings = mean(flips) * length(flips)
+  if crossings = 1
+    meas dc trigger_threshold_v when v(xcolumn.trigger)=$half fall=1
+  else
+    echo no trigger threshold, the fine sweep crossed half supply $&crossings times
+  end
+else
+  echo no trigger threshold, the coarse sweep crossed half supply $&crossings times
+end
 * WRITE-DONE SENSE
 * DET falls as the write-done line rises, with BLBD high.
-dc vdone 0 $vmax 1m
-meas dc done_threshold_v when v(det)=$half fall=1
+dc vdone 0 $vmax 20m
+let above = v(det) gt $half
+let count = length(above)
+let flips = abs(above[1,count-1] - above[0,count-2])
+let crossings = mean(flips) * length(flips)
+if crossings = 1
+  meas dc done_near when v(det)=$half fall=1
+  let low = done_near - 30m
+  let high = done_near + 30m
+  set low = $&low
+  set high = $&high
+  dc vdone $low $high 0.5m
+  let above = v(det) gt $half
+  let count = length(above)
+  let flips = abs(above[1,count-1] - above[0,count-2])
+  let crossings = mean(flips) * length(flips)
+  if crossings = 1
+    meas dc done_threshold_v when v(det)=$half fall=1
+  else
+    echo no write-done threshold, the fine sweep crossed half supply $&crossings times
+  end
+else
+  echo no write-done threshold, the coarse sweep crossed half supply $&crossings times
+end
 quit
 .endc
 .end

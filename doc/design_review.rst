@@ -57,14 +57,17 @@ Cases R1, R2, D2 and D3 are answered by that change.
        handshake reaches 4.6 to 6.5 pJ.
      - serious
      - SAE drives WLOFFB into every row's last stage. The trigger uses an lvt PMOS so the dummy bitline
-       drops only about 0.6 V before SAE.
+       drops only about 0.6 V before the trigger. This is not enough yet, since the bitlines fall at about 4 V
+       per ns and still reach 0 V, and the read handshake takes 8.02 pJ at tt. The row is pending.
      - pattern ``read_energy_pj`` at tt with the array, sense amplifiers and io on their own sources,
        and ``bitline_min_v``.
    * - R6
      - One pattern run of about 3,000 BSIM4 devices takes tens of minutes on one thread.
      - serious
-     - CPU time of the pattern run measured with the first cut and recorded in the README.
-     - the README's run-time table.
+     - Measured with the first cut: well over 15 minutes for one process, so the pattern bench runs its
+       two passes as two ngspice processes of 12 to 14 minutes of CPU each at tt, about 2.5 GB each. CI
+       runs three sign-off jobs at a time to stay within the machine's memory.
+     - the README's results section and the CI log.
    * - R7
      - Minimum cell devices give an SNM sigma near 30 mV, and the weak corners are sf_cold and ff_hot.
      - serious
@@ -89,7 +92,8 @@ Cases R1, R2, D2 and D3 are answered by that change.
      - No locked corner is ss at 125 C.
      - minor
      - Crossings run once outside CI before the corners close.
-     - doc/corners.md, not run yet (listed as pending).
+     - doc/corners.md for the block benches. The whole-macro pattern bench at the crossings is not run
+       yet and is listed as pending.
    * - R11
      - A dummy bitline without the data column loads discharges faster than a data bitline.
      - minor
@@ -135,4 +139,4 @@ Cases R1, R2, D2 and D3 are answered by that change.
      - serious
      - Both are added to the crossings of the block benches run outside CI. The write detector that the case
        is about was replaced by the write-done line.
-     - doc/corners.md, not run yet (listed as pending).
+     - doc/corners.md for the block benches. The pattern bench at these crossings is listed as pending.

@@ -95,8 +95,9 @@ def measure():
 
 def table(results, all_corners):
     lines = ["| Corner | Process | VDD (V) | Temperature (C) | Read SNM at 1.62 V, mean less 3 sigma (mV) "
-             "| Sense offset sigma (mV) | Read trigger threshold (V) | Write-done threshold (V) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| Sense offset sigma (mV) | Read trigger threshold (V) | BLBD drop to the trigger (V) "
+             "| Write-done threshold (V) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for name in LOCKED + CROSSINGS:
         corner = all_corners[name]
         cells = [name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}"]
@@ -104,7 +105,8 @@ def table(results, all_corners):
             row = results.get((bench, name))
             cells.append("not run" if row is None else f"{row['value']:.1f} ({row['status']})")
         figures = results[("thresholds", name)]
-        cells += [f"{figures['trigger_threshold_v']:.3f}", f"{figures['done_threshold_v']:.3f}"]
+        drop = corner["vdd"] - figures["trigger_threshold_v"]
+        cells += [f"{figures['trigger_threshold_v']:.3f}", f"{drop:.3f}", f"{figures['done_threshold_v']:.3f}"]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

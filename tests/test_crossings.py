@@ -80,9 +80,9 @@ def test_table_marks_runs_left_out():
     lines = crossings.table(results, all_corners).splitlines()
     assert len(lines) == 2 + len(crossings.LOCKED) + len(crossings.CROSSINGS)
     ss_hot = next(line for line in lines if line.startswith("| ss_hot |"))
-    assert "| ss | 1.62 | 125 | 250.0 (met on the schematic) | not run | 1.000 | 0.750 |" in ss_hot
+    assert "| ss | 1.62 | 125 | 250.0 (met on the schematic) | not run | 1.000 | 0.620 | 0.750 |" in ss_hot
     tt = next(line for line in lines if line.startswith("| tt |"))
-    assert "| not run | not run |" in tt
+    assert "| not run | not run | 1.000 | 0.800 | 0.750 |" in tt
 
 
 def test_table_without_thresholds_fails():

@@ -49,7 +49,43 @@ macro is ready.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with the kit's transistors, junction areas and estimated wire
+loads, simulated by `signoff sim` on each bench at each corner of the locked table (pattern, startup,
+standby and dummy_write on the whole circuit or block as netlisted here, sense_offset and read_snm with 50
+mismatch samples a corner). No layout is drawn yet, so no figure is extracted. The model is not built yet.
+
+| Row | Limit | Worst | At | Met |
+|---|---|---|---|---|
+| Pattern bit errors, all corners | 0 | 0 | every corner | yes |
+| Q distance from its rail at ACK | at most 10 % | 0.0024 % | ff_hot | yes |
+| Read REQ to ACK | at most 5.0 ns | 2.98 ns | ss_cold | yes |
+| Write REQ to ACK | at most 4.0 ns | 1.80 ns | ss_cold | yes |
+| ACK after the last flip, least | at least 0 ns | 0.29 ns | ff_hot | yes |
+| Bitline split at SAE, least | at least 120 mV | 1449 mV | fs_hot | yes |
+| Read handshake energy | at most 5 pJ | 8.02 pJ | tt | no, pending |
+| Sense offset sigma (50 samples) | at most 15 mV | 6.9 mV | ff_hot | yes |
+| Read SNM, mean less 3 sigma at 1.62 V (50 samples) | at least 100 mV | 296 mV | sf_cold | yes |
+| Start-up faults | 0 | 0 | every corner run | yes |
+| Standby current, PD high (stretch) | at most 20 uA | 9.0 uA | ff_hot | yes |
+| Model against transistors | at most 10 % | not built | | pending |
+
+Per corner, from the pattern bench:
+
+| Corner | Read ACK (ns) | Write ACK (ns) | Flip margin (ns) | Read energy (pJ) |
+|---|---|---|---|---|
+| tt | 1.98 | 1.20 | 0.39 | 8.02 |
+| ss_cold | 2.98 | 1.80 | 0.60 | 6.21 |
+| ff_hot | 1.56 | 0.96 | 0.29 | 10.62 |
+| sf_cold | 2.68 | 1.52 | 0.46 | 6.08 |
+| fs_hot | 2.46 | 1.58 | 0.50 | 6.97 |
+
+At tt the worst read splits into 5.22 pJ from the core supply (periphery and bitline restore), 1.73 pJ from
+the sense amplifiers, 1.08 pJ from io and under 0.001 pJ from the array. Every read bitline still swings
+almost fully, which is where the energy row is lost.
+
+The pattern bench runs its checkerboard and inverse passes as two ngspice processes of about 12 to 14
+minutes of CPU each at tt, and each process holds about 2.5 GB. The review's extra figures (WDONE pulses
+before the word line, SAE pulses in writes, ACK before SAE) are 0 at every corner.
 
 ## Use
 

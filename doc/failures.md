@@ -75,3 +75,12 @@ stated.
   instead.
 - Fix: a static NAND4 of the inverted request, NOR(RDONE, WDONE) and both bitline-high signals drives a
   single release PMOS. In the set stack RDONE and WDONE sit next to ACKB and REQI next to ground.
+
+## Standby current of a metastable array
+
+- Seen: after the io change the standby bench at ff_hot read 16 mA from the array supply.
+- Cause: a bench fault, not a circuit one. The supplies ramped from 0 V with no state set, and a
+  symmetric cell powered up without noise stays at its metastable point in simulation, where both
+  inverters conduct.
+- Fix: the standby bench sets the array to a checkerboard by .ic and takes the current after PD has
+  held the periphery off for 19 us.
