@@ -50,9 +50,10 @@ macro is ready.
 ## Results
 
 Every figure below is from the schematic, with the kit's transistors, junction areas and estimated wire
-loads, simulated by `signoff sim` on each bench at each corner of the locked table (pattern, startup,
-standby and dummy_write on the whole circuit or block as netlisted here, sense_offset and read_snm with 50
-mismatch samples a corner). No layout is drawn yet, so no figure is extracted. The model is not built yet.
+loads, as `signoff run signoff/seltide.toml` in CI gave it on a fresh clone of this tree. The pattern,
+startup and dummy_write benches run at each of the five locked corners, standby at ff_hot, read_snm with 50
+mismatch samples at each corner and sense_offset with 50 samples at tt. No layout is drawn yet, so no
+figure is extracted. The model is not built yet.
 
 | Row | Limit | Worst | At | Met |
 |---|---|---|---|---|
@@ -63,9 +64,9 @@ mismatch samples a corner). No layout is drawn yet, so no figure is extracted. T
 | ACK after the last flip, least | at least 0 ns | 0.29 ns | ff_hot | yes |
 | Bitline split at SAE, least | at least 120 mV | 1449 mV | fs_hot | yes |
 | Read handshake energy | at most 5 pJ | 8.02 pJ | tt | no, pending |
-| Sense offset sigma (50 samples) | at most 15 mV | 6.9 mV | ff_hot | yes |
-| Read SNM, mean less 3 sigma at 1.62 V (50 samples) | at least 100 mV | 296 mV | sf_cold | yes |
-| Start-up faults | 0 | 0 | every corner run | yes |
+| Sense offset sigma (50 samples) | at most 15 mV | 6.5 mV | tt | yes |
+| Read SNM, mean less 3 sigma at 1.62 V (50 samples) | at least 100 mV | 297 mV | sf_cold | yes |
+| Start-up faults | 0 | 0 | every corner | yes |
 | Standby current, PD high (stretch) | at most 20 uA | 9.0 uA | ff_hot | yes |
 | Model against transistors | at most 10 % | not built | | pending |
 
@@ -83,9 +84,18 @@ At tt the worst read splits into 5.22 pJ from the core supply (periphery and bit
 the sense amplifiers, 1.08 pJ from io and under 0.001 pJ from the array. Every read bitline still swings
 almost fully, which is where the energy row is lost.
 
-The pattern bench runs its checkerboard and inverse passes as two ngspice processes of about 12 to 14
-minutes of CPU each at tt, and each process holds about 2.5 GB. The review's extra figures (WDONE pulses
-before the word line, SAE pulses in writes, ACK before SAE) are 0 at every corner.
+The review's extra figures (WDONE pulses before the word line, SAE pulses in writes, ACK before SAE) are 0
+at every corner, and WDONE follows the far dummy cell's flip by 0.21 ns at least (ff_hot, dummy_write).
+Outside CI, the block benches also ran at the five corner crossings (doc/corners.md), where every row
+holds. The sense offset was also run at the other four locked corners before the last change to the rail
+gates, with a sigma of 5.5 to 6.9 mV.
+
+## Run time
+
+The pattern bench runs its checkerboard and inverse passes as two ngspice processes. At tt they took 655 s
+and 761 s of CPU in CI, and at ss_cold, the slowest, 722 s and 1032 s. Each whole-macro ngspice process
+holds about 2.5 GB, so CI runs three sign-off jobs at a time. The whole of `.ci/run` took 38 minutes of
+wall time and 169 minutes of CPU on 8 cores, while another job held two of the cores.
 
 ## Use
 
