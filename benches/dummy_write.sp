@@ -101,7 +101,7 @@ else
   echo first write: no WDONE before REQ fell
 end
 * SECOND WRITE
-* Row 15 stays shut, so nothing may lift BLBD back to the detector.
+* Row 15 stays shut, so no dummy cell flips and the write-done line must stay high.
 meas tran wdone_peak max v(wdone) from=$&second_start to=$&stop > /dev/null
 let false_wdone = wdone_peak gt half
 print false_wdone
