@@ -50,22 +50,22 @@ xdrive_n wl15 wlb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=
 * DUMMY COLUMN
 * Rows 0 to 14 are tied low, where their drivers would hold them.
 xdummy 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
-+ bld blbd pcb rst we rden sae det done vddp vdda 0 dummy_column
++ bld blbd pcb rst we rden sae isob off det done vddp vdda 0 dummy_column
 
 * LOADS
-* Word line wire to the far cell, dummy bitline wire, and the column loads of the sixteen data columns.
+* Word line wire to the far cell and the column loads of the sixteen data columns. The dummy bitlines
+* carry their own wire in the drawn column.
 cwire_wl15 wl15 0 10f
-cwire_bld bld 0 6.4f
-cwire_blbd blbd 0 6.4f
-cwire_done done 0 6.4f
-cload_sae sae 0 200f
+cload_sae sae 0 100f
+cload_isob isob 0 70f
+cload_off off 0 15f
 cload_we we 0 100f
 cload_pcb pcb 0 65f
 
 * RUN
 .save v(req) v(rw) v(pd) v(select) v(wdone) v(det) v(done) v(we) v(wlen) v(pcb) v(rst) v(sae)
 .save v(bld) v(blbd) v(wl15) v(ackb) v(xdummy.xcell15.q) v(xdummy.xcell15.qb)
-.save v(xdummy.load_left) v(xdummy.load_right) v(xsequencer.ready)
+.save v(isob) v(off) v(xsequencer.ready)
 .csparam half = {vdd/2}
 .csparam first_start = {t_first}
 .csparam first_end = {t_first+t_hold}

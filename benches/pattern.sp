@@ -14,7 +14,7 @@ Vio vddio 0 {vdd}
 Vdrive vdrive 0 {vdd}
 
 * MASTER
-* Icarus runs benches/master.sv, compiled by benches/Makefile.master.
+* Icarus runs benches/master.sv, compiled by the Makefile.
 * Every bridge and d_cosim delay is set, since XSPICE defaults to 1 ns.
 * The d_cosim delay is kept at the largest time step. A master edge found further back makes ngspice step back before it, and Icarus cannot follow.
 .model master d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/master.vvp"] delay=30p
@@ -169,7 +169,7 @@ cload_ack ack 0 20f
 .save v(req) v(ack) v(rw) v(a0) v(a1) v(a2) v(a3) v(pd) v(done)
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.save v(xdut.sae) v(xdut.wdone) v(xdut.rdone) v(xdut.bld) v(xdut.blbd)
+.save v(xdut.sae) v(xdut.wdone) v(xdut.rdone) v(xdut.bld) v(xdut.blbd) v(xdut.vddp)
 .save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .save v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)
 .save v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15)
@@ -192,15 +192,20 @@ cload_ack ack 0 20f
 .save i(vcore) i(varray) i(vsense) i(vio)
 
 * RUN
-* Long enough for 64 abandoned handshakes. The run stops when DONE rises.
+* Long enough for every handshake of a run abandoned. The run stops when DONE rises.
 * Largest step as the d_cosim delay.
+* The operating point of the whole macro needs gmin stepping and took a third of each run's CPU, so the
+* run starts from the array's .ic with every other node at 0 V (uic). The 5 ns before the first REQ then
+* power the periphery up. A short run gave the same read energy and ACK times as from the operating point
+* within 1 %.
+* DONE is judged at three quarters of VDD, since its bridge may start at half supply.
 .options noinit
-.csparam half={vdd/2}
+.csparam done_level={0.75*vdd}
 .control
 set num_threads=1
 set filetype=binary
-stop when v(done) > $&half
-tran 1n 4u 0 30p
+stop when v(done) > $&done_level
+tran 1n 4u 0 30p uic
 write pattern.raw
 .endc
 

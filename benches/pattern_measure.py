@@ -100,12 +100,15 @@ def vector_names():
     names = ["time", "v(req)", "v(ack)", "v(rw)", "v(pd)"]
     names += [f"v(a{bit})" for bit in range(ADDRESS_BITS)]
     names += [f"v({pin}{bit})" for pin in ("d", "q") for bit in range(BITS)]
-    names += [f"v(xdut.{net})" for net in ("sae", "wdone", "rdone", "bld", "blbd")]
+    names += [f"v(xdut.{net})" for net in ("sae", "wdone", "rdone", "bld", "blbd", "vddp")]
     names += [f"v(xdut.wl{row})" for row in range(WORDS)]
     names += [f"v(xdut.{side}{column})" for side in ("bl", "blb") for column in range(BITS)]
-    names += [cell_name(row, column) for row in range(WORDS) for column in range(BITS)]
     names += [current for _, current in SUPPLIES]
     return names
+
+
+def cell_names():
+    return [cell_name(row, column) for row in range(WORDS) for column in range(BITS)]
 
 
 def cell_name(row, column):
@@ -113,9 +116,12 @@ def cell_name(row, column):
 
 
 class Waves:
-    """The vectors a bench's figures need, from the first transient plot."""
+    """The vectors a bench's figures need, from the first transient plot.
 
-    def __init__(self, path, vdd, wanted=None):
+    The optional vectors are taken where the plot has them, and need() asks for them later.
+    """
+
+    def __init__(self, path, vdd, wanted=None, optional=None):
         plots = [plot for plot in read_raw(path) if plot["names"][0] == "time"]
         if not plots:
             raise RawError(f"{path}: no transient plot with a time vector")
@@ -124,11 +130,11 @@ class Waves:
             raise RawError(f"{path}: transient plot holds complex values")
         if wanted is None:
             wanted = vector_names()
+            optional = cell_names() if optional is None else optional
+        self.path = path
         index = {name: position for position, name in enumerate(plot["names"])}
-        missing = [name for name in wanted if name not in index]
-        if missing:
-            more = f" and {len(missing) - 5} more" if len(missing) > 5 else ""
-            raise RawError(f"{path}: lacks vector {', '.join(missing[:5])}{more}")
+        lacking(path, [name for name in wanted if name not in index])
+        wanted = list(wanted) + [name for name in optional or () if name in index]
         if plot["points"] < 2:
             raise RawError(f"{path}: fewer than two time points")
         columns = np.asarray(plot["data"][:, [index[name] for name in wanted]], dtype=float)
@@ -142,6 +148,9 @@ class Waves:
         self.half = vdd / 2
         self.end = float(self.time[-1])
         self.found = {}
+
+    def need(self, names):
+        lacking(self.path, [name for name in names if name not in self.vectors])
 
     def at(self, name, when):
         return np.interp(when, self.time, self.vectors[name])
@@ -178,6 +187,12 @@ class Waves:
     def integral(self, name, start, end):
         time, values = self.window(name, start, end)
         return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
+
+
+def lacking(path, missing):
+    if missing:
+        more = f" and {len(missing) - 5} more" if len(missing) > 5 else ""
+        raise RawError(f"{path}: lacks vector {', '.join(missing[:5])}{more}")
 
 
 def crossings(time, values, level, hysteresis, rising):
@@ -220,6 +235,7 @@ class Handshake:
         self.read = False
         self.address = 0
         self.word = 0
+        self.expected = None
 
     @property
     def complete(self):
@@ -273,6 +289,8 @@ def measure(waves):
     reads = [shake for shake in shakes if shake.read]
     writes = [shake for shake in shakes if not shake.read]
     incomplete = [shake for shake in shakes if not shake.complete]
+    waves.need([cell_name(row, column) for row in sorted({shake.address for shake in writes})
+                for column in range(BITS)])
     for shake in incomplete:
         why = "no ACK rise" if shake.ack is None else "ACK does not fall before the next REQ"
         note(f"handshake {shake.number} {shake.kind} address {shake.address} incomplete, {why}")
@@ -287,6 +305,7 @@ def measure(waves):
             written[shake.address] = shake.word
             continue
         expected = written.get(shake.address)
+        shake.expected = expected
         if expected is None:
             note(f"handshake {shake.number} reads address {shake.address}, "
                  "which the sequence never wrote")
@@ -322,37 +341,48 @@ def measure(waves):
     # SENSE
     sae_rises = waves.rises("v(xdut.sae)")
     splits = []
+    lows = []
     late_sense = 0
     for shake in reads:
         sae = first_in(sae_rises, shake.req, shake.end)
         if shake.ack is not None and (sae is None or sae > shake.ack):
             late_sense += 1
             note(f"handshake {shake.number} read ACK rises before SAE")
+        split = None
         if sae is None:
             splits = None
             unmeasured["bitline_split_mv"] = f"handshake {shake.number} read has no SAE rise"
-        elif splits is not None:
-            splits.append(min(abs(waves.at(f"v(xdut.bl{column})", sae)
-                                  - waves.at(f"v(xdut.blb{column})", sae))
-                              for column in range(BITS)) * 1e3)
+        else:
+            split = min(abs(waves.at(f"v(xdut.bl{column})", sae)
+                            - waves.at(f"v(xdut.blb{column})", sae)) for column in range(BITS)) * 1e3
+            if splits is not None:
+                splits.append(split)
+        low = min(waves.lowest(f"v(xdut.{side}{column})", shake.req, shake.end)
+                  for side in ("bl", "blb") for column in range(BITS))
+        lows.append(low)
+        note(f"read handshake {shake.number} address {shake.address} word {word_text(shake.expected)}, "
+             f"least split at SAE {'none' if split is None else f'{split:.1f} mV'}, "
+             f"least bitline {low:.4f} V")
     if splits is not None:
         keep(figures, unmeasured, "bitline_split_mv", min, splits, "no read")
+    keep(figures, unmeasured, "bitline_min_v", min, lows, "no read")
 
     # ENERGY
     energies = []
     for shake in reads:
         parts = {part: -waves.vdd * waves.integral(current, shake.req, shake.end) * 1e12
                  for part, current in SUPPLIES}
-        energies.append((sum(parts.values()), shake.number, parts))
+        energies.append((sum(parts.values()), shake, parts))
     worst = None
     if energies:
-        total, number, worst = max(energies, key=lambda energy: energy[0])
+        total, costly, worst = max(energies, key=lambda energy: energy[0])
         figures["read_energy_pj"] = total
-        note(f"handshake {number} read draws the most energy")
+        note(f"handshake {costly.number} read of address {costly.address} word "
+             f"{word_text(costly.expected)} draws the most energy, {total:.3f} pJ")
     else:
         unmeasured["read_energy_pj"] = "no read"
 
-    review(waves, figures, unmeasured, reads, writes, sae_rises, late_sense)
+    review(waves, figures, unmeasured, shakes, reads, writes, sae_rises, late_sense)
     if worst is not None:
         for part, _ in SUPPLIES:
             figures[f"energy_{part}_pj"] = worst[part]
@@ -389,7 +419,7 @@ def flip_margins(waves, writes):
     return margins, "no write had a cell to flip"
 
 
-def review(waves, figures, unmeasured, reads, writes, sae_rises, late_sense):
+def review(waves, figures, unmeasured, shakes, reads, writes, sae_rises, late_sense):
     wdone_rises = waves.rises("v(xdut.wdone)")
     early = 0
     sae_in_writes = 0
@@ -424,9 +454,16 @@ def review(waves, figures, unmeasured, reads, writes, sae_rises, late_sense):
          [dip / waves.vdd * 100 for dip in q_dips], "no write")
     if reads:
         figures["ack_before_sae"] = late_sense
-    lows = [min(waves.lowest(f"v(xdut.{side}{column})", shake.req, shake.end)
-                for side in ("bl", "blb") for column in range(BITS)) for shake in reads]
-    keep(figures, unmeasured, "bitline_min_v", min, lows, "no read")
+
+    # RAILS
+    # RDONE beyond either rail, zero while it stays between them
+    overshoots = [max(0.0, waves.highest("v(xdut.rdone)", shake.req, shake.end) - waves.vdd,
+                      -waves.lowest("v(xdut.rdone)", shake.req, shake.end)) * 1e3
+                  for shake in shakes]
+    keep(figures, unmeasured, "rdone_overshoot_mv", max, overshoots, "no handshake")
+    droops = [(waves.vdd - waves.lowest("v(xdut.vddp)", shake.req, shake.end)) / waves.vdd * 100
+              for shake in shakes]
+    keep(figures, unmeasured, "vddp_droop_pct", max, droops, "no handshake")
 
 
 # MERGING
@@ -435,7 +472,7 @@ def review(waves, figures, unmeasured, reads, writes, sae_rises, late_sense):
 ADDED = ("bit_errors", "wdone_early_pulses", "sae_write_pulses", "ack_before_sae", "handshakes",
          "incomplete_handshakes")
 HIGHEST = ("level_error_pct", "read_ack_ns", "write_ack_ns", "read_energy_pj",
-           "rdone_write_peak_pct", "q_write_dip_pct")
+           "rdone_write_peak_pct", "q_write_dip_pct", "rdone_overshoot_mv", "vddp_droop_pct")
 LOWEST = ("write_flip_margin_ns", "bitline_split_mv", "blbd_at_wdone_v", "bitline_min_v")
 
 
@@ -468,6 +505,10 @@ def keep(figures, unmeasured, name, pick, values, reason):
 
 def note(text):
     print(text, file=sys.stderr)
+
+
+def word_text(word):
+    return "unknown" if word is None else f"{word:#06x}"
 
 
 def show(name, value):

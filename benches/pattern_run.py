@@ -1,4 +1,4 @@
-"""Pattern bench as two ngspice runs, checkerboard and inverse, judged together by pattern_measure."""
+"""Pattern bench as four ngspice runs, each pass in two halves of rows, judged together by pattern_measure."""
 import os
 import re
 import subprocess
@@ -9,7 +9,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import pattern_measure  # noqa: E402
 
-PASSES = ("checkerboard", "inverse")
+# Each run writes its rows and reads them back. Its master is build/benches/master_NAME.vvp.
+LOW = tuple(range(0, 8))
+HIGH = tuple(range(8, 16))
+PROCESSES = (("checkerboard_low", "checkerboard", LOW), ("checkerboard_high", "checkerboard", HIGH),
+             ("inverse_low", "inverse", LOW), ("inverse_high", "inverse", HIGH))
+CELL_SAVED = re.compile(r"v\(xdut\.xarray\.xcell_(\d+)_\d+\.q\)", re.IGNORECASE)
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -24,8 +29,8 @@ def environment(name):
     return value
 
 
-def pass_deck(template, name, header, netlist):
-    """The pattern deck for one pass, with the run's models and cells and that pass's master and array."""
+def pass_deck(template, pattern, rows, header, netlist):
+    """The pattern deck for one run, with the models and cells, its pass's array and its rows' cells saved."""
     lines = template.splitlines()
     title, body = lines[0], "\n".join(lines[1:])
     body = body.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", environment("PDK_ROOT"))
@@ -34,12 +39,23 @@ def pass_deck(template, name, header, netlist):
     if master not in body:
         raise RunError("the pattern deck names no $ROOT/build/benches/master.vvp")
     body = body.replace(master, "master.vvp")
-    if name == "inverse":
+    if pattern == "inverse":
         # The inverse pass starts from the checkerboard that the first pass leaves in the array.
         body = re.sub(r"(\.qb?\))=(0|\{vdd\})",
                       lambda match: match.group(1) + ("={vdd}" if match.group(2) == "0" else "=0"),
                       body)
-    return f"{title}, {name} pass\n.include {header}\n.include {netlist}\n{body}\n"
+    body = "\n".join(saved_rows(line, rows) for line in body.splitlines())
+    return (f"{title}, {pattern} pass, rows {rows[0]} to {rows[-1]}\n"
+            f".include {header}\n.include {netlist}\n{body}\n")
+
+
+def saved_rows(line, rows):
+    """A .save line less the cells of rows that the run does not write."""
+    if not line.lower().startswith(".save"):
+        return line
+    kept = [item for item in line.split()[1:]
+            if not (match := CELL_SAVED.fullmatch(item)) or int(match.group(1)) in rows]
+    return ".save " + " ".join(kept) if kept else "* cells of rows not written"
 
 
 def start(folder, name, deck):
@@ -71,26 +87,47 @@ def check(folder, process):
     return raw
 
 
+def wait(runs):
+    """Waits for every run, and gives each its exit code, CPU seconds and peak memory in bytes."""
+    usages = {}
+    for name, process in runs.items():
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        usages[name] = (usage.ru_utime + usage.ru_stime, usage.ru_maxrss * 1024)
+        print(f"{name} run: {usages[name][0]:.0f} s of CPU, {usages[name][1] / 1e9:.2f} GB at most",
+              file=sys.stderr)
+    return usages
+
+
 def main():
+    runs = {}
     try:
         run_folder = Path(environment("SIGNOFF_DIR"))
         vdd = float(environment("SIGNOFF_VDD"))
         template = (ROOT / "benches" / "pattern.sp").read_text()
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
-        runs = {name: start(run_folder / name, name, pass_deck(template, name, header, netlist))
-                for name in PASSES}
-        for name, process in runs.items():
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            print(f"{name} pass: {usage.ru_utime + usage.ru_stime:.0f} s of CPU", file=sys.stderr)
-        raws = [check(run_folder / name, process) for name, process in runs.items()]
-        results = []
-        for raw in raws:
+        decks = {name: pass_deck(template, pattern, rows, header, netlist)
+                 for name, pattern, rows in PROCESSES}
+        for name, deck in decks.items():
+            runs[name] = start(run_folder / name, name, deck)
+        wait(runs)
+        raws = {name: check(run_folder / name, process) for name, process in runs.items()}
+        results = {}
+        for name, raw in raws.items():
+            print(f"run {name}", file=sys.stderr)
             shakes, found, left_out = pattern_measure.measure(pattern_measure.Waves(str(raw), vdd))
-            results.append((found, left_out))
-        figures, unmeasured = pattern_measure.merge(results)
+            results[name] = (found, left_out)
+        figures, unmeasured = pattern_measure.merge(list(results.values()))
+        costly = [(found["read_energy_pj"], name) for name, (found, _) in results.items()
+                  if "read_energy_pj" in found]
+        if costly:
+            print(f"run {max(costly)[1]} holds the costliest read", file=sys.stderr)
     except (RunError, pattern_measure.RawError, OSError, ValueError) as error:
+        for process in runs.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
         print(f"pattern_run: error: {error}", file=sys.stderr)
         return 1
     for name, reason in unmeasured.items():

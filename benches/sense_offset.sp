@@ -1,6 +1,7 @@
 Seltide sense amplifier input offset
 * AMPLIFIER
-Xamp SAE BL BLB T F VDD VSS sense_amp
+* Isolation is released with SAE, as ISOB is in a read.
+Xamp SAE SAE BL BLB T F VDD VSS sense_amp
 * SUPPLY
 Vsupply VDD 0 {vdd}
 Vground VSS 0 0

@@ -3,7 +3,7 @@ Seltide dummy column thresholds
 * Read enabled, word lines low, precharge and write off, reset held so every cell rests at QB = 0.
 * BLBD and the write-done line are forced from the bench.
 Xcolumn VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VDD BLBD_FORCED VDD VDD VSS VDD SAE DET DONE_FORCED VDD VDD VSS dummy_column
++ VDD BLBD_FORCED VDD VDD VSS VDD SAE ISOB OFF DET DONE_FORCED VDD VDD VSS dummy_column
 Vbitline BLBD_FORCED 0 {vdd}
 Vdone DONE_FORCED 0 {vdd}
 * SUPPLY
@@ -15,6 +15,8 @@ Vground VSS 0 0
 * but slowly, so each threshold is found by a coarse sweep and then a fine one around its crossing,
 * and a sweep that crosses half supply other than once voids the figure.
 .option gminsteps=0
+* Both trigger states are stable with BLBD high and RDEN high, so each sweep starts from the cleared one.
+.nodeset v(xcolumn.trigger)=0
 .control
 set num_threads=1
 op
@@ -23,25 +25,25 @@ set vmax = $&vmax
 let half = v(vdd) / 2
 set half = $&half
 * READ TRIGGER
-* TRIGGER falls as BLBD rises, with the write-done line high.
-dc vbitline 0 $vmax 20m
+* TRIGGER is a latch that sets as BLBD falls, so BLBD is swept down from a cleared trigger.
+dc vbitline $vmax 0 -20m
 let above = v(xcolumn.trigger) gt $half
 let count = length(above)
 let flips = abs(above[1,count-1] - above[0,count-2])
 let crossings = mean(flips) * length(flips)
 if crossings = 1
-  meas dc trigger_near when v(xcolumn.trigger)=$half fall=1
+  meas dc trigger_near when v(xcolumn.trigger)=$half rise=1
   let low = trigger_near - 30m
   let high = trigger_near + 30m
   set low = $&low
   set high = $&high
-  dc vbitline $low $high 0.5m
+  dc vbitline $high $low -0.5m
   let above = v(xcolumn.trigger) gt $half
   let count = length(above)
   let flips = abs(above[1,count-1] - above[0,count-2])
   let crossings = mean(flips) * length(flips)
   if crossings = 1
-    meas dc trigger_threshold_v when v(xcolumn.trigger)=$half fall=1
+    meas dc trigger_threshold_v when v(xcolumn.trigger)=$half rise=1
   else
     echo no trigger threshold, the fine sweep crossed half supply $&crossings times
   end

@@ -16,7 +16,7 @@ Xflip_sense DONE QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0
 .ends
 
 .subckt dummy_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BLD BLBD PCB RST WE RDEN SAE DET DONE VDD VDDA VSS
++ BLD BLBD PCB RST WE RDEN SAE ISOB OFF DET DONE VDD VDDA VSS
 * DUMMY CELLS
 Xcell0 WL0 BLD BLBD RST DONE VDDA VSS dummy_cell
 Xcell1 WL1 BLD BLBD RST DONE VDDA VSS dummy_cell
@@ -36,33 +36,47 @@ Xcell14 WL14 BLD BLBD RST DONE VDDA VSS dummy_cell
 Xcell15 WL15 BLD BLBD RST DONE VDDA VSS dummy_cell
 
 * DATA COLUMN LOADS
+* No sense amplifier load. The trigger and the sequencer's restore sense take its place, so BLBD falls
+* with the data bitlines rather than behind them.
 Xprecharge PCB BLD BLBD VDD precharge
 * The write driver with D tied low pulls BLD in every write and loads BLBD as in a data column.
 Xwrite WE VSS BLD BLBD VDD VSS write_driver
-* Sense amplifier input load. The latch devices are kept for their capacitance only, with source tied to drain,
-* because a live latch would charge BLBD in a write while both dummy bitlines are low and fake a flip.
-Xload_isolation_left BLD SAE LOAD_LEFT VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xload_isolation_right BLBD SAE LOAD_RIGHT VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xload_latch_n_left LOAD_LEFT LOAD_RIGHT LOAD_LEFT VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
-Xload_latch_n_right LOAD_RIGHT LOAD_LEFT LOAD_RIGHT VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
-Xload_latch_p_left LOAD_LEFT LOAD_RIGHT LOAD_LEFT VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
-Xload_latch_p_right LOAD_RIGHT LOAD_LEFT LOAD_RIGHT VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * READ TRIGGER
-* TRIGGER = NOR(BLBD, RDENB). An lvt PMOS against a weak long NMOS puts the BLBD threshold near 1.2 V at tt
-* and 1.0 V at ss_cold, so the dummy bitline drops about 0.6 V before SAE.
-Xenable_invert_p RDENB RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* TRIGGER = NOR(BLBD, RDENB), held once set. An lvt PMOS against a long NMOS puts the BLBD threshold near
+* 1.2 V at tt. The hold pair keeps TRIGGER high until RDEN falls, because BLBD floats once the word line
+* is off and leaks back past the threshold at fs_hot and ff_hot while REQ is held.
+Xenable_invert_p RDENB RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 Xenable_invert_n RDENB RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-Xtrigger_p_enable TRIGGER_STACK RDENB VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Xtrigger_p_bitline TRIGGER BLBD TRIGGER_STACK VDD sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Xtrigger_n_bitline TRIGGER BLBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xtrigger_p_enable TRIGGER_STACK RDENB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xtrigger_p_bitline TRIGGER BLBD TRIGGER_STACK VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xtrigger_p_hold TRIGGER TRIGGERB TRIGGER_STACK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xtrigger_n_bitline TRIGGER BLBD TRIGGER_LOW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xtrigger_n_hold TRIGGER_LOW TRIGGERB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 Xtrigger_n_enable TRIGGER RDENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* Low threshold, so TRIGGERB falls early on the rising trigger.
+Xtrigger_invert_p TRIGGERB TRIGGER VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+Xtrigger_invert_n TRIGGERB TRIGGER VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+
+* WORD LINE OFF
+* Straight from the trigger to the row decoder, about 10 fF of wire across the array.
+Xoff_p OFF TRIGGERB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xoff_n OFF TRIGGERB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+
 * SAE DRIVER
-* SAE loads 16 sense amplifiers and the word-line off gate, about 200 fF with wire.
-Xsae_first_p TRIGGERB TRIGGER VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.675 as=0.675 pd=5.54 ps=5.54
-Xsae_first_n TRIGGERB TRIGGER VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3375 as=0.3375 pd=3.04 ps=3.04
-Xsae_last_p SAE TRIGGERB VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 m=2 ad=1.35 as=1.35 pd=10.54 ps=10.54
-Xsae_last_n SAE TRIGGERB VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.54 ps=10.54
+* SAE loads 16 tails and SAE inverters, about 90 fF with wire. Sized for its edge at ss_cold.
+Xsae_p SAE TRIGGERB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+Xsae_n SAE TRIGGERB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+
+* ISOLATION DRIVER
+* ISOB = NAND(TRIGGERB, WEB) is high from the trigger on in a read and through a whole write. It loads
+* 32 isolation gates, about 50 fF with wire.
+Xwrite_invert_p WEB WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xwrite_invert_n WEB WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xisolate_p_trigger ISOB TRIGGERB VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+Xisolate_p_write ISOB WEB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+Xisolate_n_trigger ISOB TRIGGERB ISOLATE_STACK VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+Xisolate_n_write ISOLATE_STACK WEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 
 * WRITE DONE LINE
 * Precharged between accesses and left floating through them. Only a flipped dummy cell pulls it down, and no

@@ -16,8 +16,8 @@ Xsecond_p FAN MID VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 p
 Xsecond_n FAN MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xthird_p FANB FAN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 Xthird_n FANB FAN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-* OUT drives both header gates (200 um), the word-line clamps and the sequencer, about 250 fF. Power-down
-* is not timed, so this stage is kept small for leakage and takes about 0.5 ns.
+* OUT drives both header gates (640 um), the word-line clamps and the sequencer, about 700 fF. Power-down
+* is not timed, so this stage is kept small for leakage and takes about 1.5 ns.
 Xfourth_p OUT FANB VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.54 ps=10.54
 Xfourth_n OUT FANB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.675 as=0.675 pd=5.54 ps=5.54
 * OUTB feeds the output clamps.
@@ -27,13 +27,14 @@ Xcomplement_n OUTB OUT VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0
 
 * Q = F and not PD. F sits high in the spacer, so Q is high outside reads.
 .subckt output_driver F PDB Q VDD VSS
-Xnand_pf QB F VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xnand_pd QB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xnand_nf QB F NAND_STACK VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-Xnand_nd NAND_STACK PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-* Drives a buf_2 input and 20 fF of routing. The PMOS is off while Q is clamped low, so it is high-threshold.
-Xdrive_p Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Xdrive_n Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+Xnand_pf QB F VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+Xnand_pd QB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xnand_nf QB F NAND_STACK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+Xnand_nd NAND_STACK PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* Drives a buf_2 input and 20 fF of routing in about 0.1 ns at tt. Kept small, because every 0 bit read
+* swings QB and the driver's own drains. The PMOS is off while Q is clamped low, so it is high-threshold.
+Xdrive_p Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+Xdrive_n Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 .ends
 
 * ACK = NOR(ACKB, PD), the acknowledge driver and its clamp in one stage.

@@ -7,11 +7,12 @@ Xselect_pb SELECT HIGH SELECT_STACK VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=
 Xselect_na SELECT LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 Xselect_nb SELECT HIGH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 * GATING NAND3
-Xgate_p_select WLB SELECT VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xgate_p_enable WLB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xgate_p_off WLB WLOFFB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xgate_n_enable WLB WLEN GATE_STACK_HIGH VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-Xgate_n_off GATE_STACK_HIGH WLOFFB GATE_STACK_LOW VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+* WLEN and WLOFFB reach all 16 rows, so their devices are small. The select stack is static in an access.
+Xgate_p_select WLB SELECT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xgate_p_enable WLB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xgate_p_off WLB WLOFFB VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+Xgate_n_enable WLB WLEN GATE_STACK_HIGH VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+Xgate_n_off GATE_STACK_HIGH WLOFFB GATE_STACK_LOW VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xgate_n_select GATE_STACK_LOW SELECT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 * WORD LINE DRIVER
 * Drives about 35 fF (17 cells and wire) to the far cell in under 0.1 ns at tt.
@@ -21,13 +22,13 @@ Xdrive_n WL WLB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 p
 Xclamp WL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 .ends
 
-.subckt row_decoder L0 L1 L2 L3 H0 H1 H2 H3 WLEN SAE WDONE PD
+.subckt row_decoder L0 L1 L2 L3 H0 H1 H2 H3 WLEN OFF WDONE PD
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 * WORD LINE OFF
-* WLOFFB = NOR(SAE, WDONE) ends the word line at sense enable or write done, without waiting for WLEN.
-Xoff_pa OFF_STACK SAE VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+* WLOFFB = NOR(OFF, WDONE) ends the word line at the read trigger or write done, without waiting for WLEN.
+Xoff_pa OFF_STACK OFF VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 Xoff_pb WLOFFB WDONE OFF_STACK VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Xoff_na WLOFFB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+Xoff_na WLOFFB OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 Xoff_nb WLOFFB WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 * ROWS
 Xrow0 L0 H0 WLEN WLOFFB PD WL0 VDD VSS row_driver

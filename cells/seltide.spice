@@ -19,7 +19,7 @@ Xsequencer REQ_IN RW_IN PD_IN RDONE DET BLD BLBD PCB RST WLEN WE RDEN WDONE ACKB
 * ROW SELECTION
 Xpredecode_low A0_IN A1_IN L0 L1 L2 L3 VDDP VSS predecoder
 Xpredecode_high A2_IN A3_IN H0 H1 H2 H3 VDDP VSS predecoder
-Xrows L0 L1 L2 L3 H0 H1 H2 H3 WLEN SAE WDONE PD_IN
+Xrows L0 L1 L2 L3 H0 H1 H2 H3 WLEN OFF WDONE PD_IN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS row_decoder
 
 * ARRAY
@@ -27,25 +27,25 @@ Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDDA VSS array
 Xdummy WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BLD BLBD PCB RST WE RDEN SAE DET DONE VDDP VDDA VSS dummy_column
++ BLD BLBD PCB RST WE RDEN SAE ISOB OFF DET DONE VDDP VDDA VSS dummy_column
 
 * COLUMNS
-Xcolumn0 PCB WE SAE D0_IN BL0 BLB0 T0 F0 VDDP VDDSP VSS column
-Xcolumn1 PCB WE SAE D1_IN BL1 BLB1 T1 F1 VDDP VDDSP VSS column
-Xcolumn2 PCB WE SAE D2_IN BL2 BLB2 T2 F2 VDDP VDDSP VSS column
-Xcolumn3 PCB WE SAE D3_IN BL3 BLB3 T3 F3 VDDP VDDSP VSS column
-Xcolumn4 PCB WE SAE D4_IN BL4 BLB4 T4 F4 VDDP VDDSP VSS column
-Xcolumn5 PCB WE SAE D5_IN BL5 BLB5 T5 F5 VDDP VDDSP VSS column
-Xcolumn6 PCB WE SAE D6_IN BL6 BLB6 T6 F6 VDDP VDDSP VSS column
-Xcolumn7 PCB WE SAE D7_IN BL7 BLB7 T7 F7 VDDP VDDSP VSS column
-Xcolumn8 PCB WE SAE D8_IN BL8 BLB8 T8 F8 VDDP VDDSP VSS column
-Xcolumn9 PCB WE SAE D9_IN BL9 BLB9 T9 F9 VDDP VDDSP VSS column
-Xcolumn10 PCB WE SAE D10_IN BL10 BLB10 T10 F10 VDDP VDDSP VSS column
-Xcolumn11 PCB WE SAE D11_IN BL11 BLB11 T11 F11 VDDP VDDSP VSS column
-Xcolumn12 PCB WE SAE D12_IN BL12 BLB12 T12 F12 VDDP VDDSP VSS column
-Xcolumn13 PCB WE SAE D13_IN BL13 BLB13 T13 F13 VDDP VDDSP VSS column
-Xcolumn14 PCB WE SAE D14_IN BL14 BLB14 T14 F14 VDDP VDDSP VSS column
-Xcolumn15 PCB WE SAE D15_IN BL15 BLB15 T15 F15 VDDP VDDSP VSS column
+Xcolumn0 PCB WE SAE ISOB D0_IN BL0 BLB0 T0 F0 VDDP VDDSP VSS column
+Xcolumn1 PCB WE SAE ISOB D1_IN BL1 BLB1 T1 F1 VDDP VDDSP VSS column
+Xcolumn2 PCB WE SAE ISOB D2_IN BL2 BLB2 T2 F2 VDDP VDDSP VSS column
+Xcolumn3 PCB WE SAE ISOB D3_IN BL3 BLB3 T3 F3 VDDP VDDSP VSS column
+Xcolumn4 PCB WE SAE ISOB D4_IN BL4 BLB4 T4 F4 VDDP VDDSP VSS column
+Xcolumn5 PCB WE SAE ISOB D5_IN BL5 BLB5 T5 F5 VDDP VDDSP VSS column
+Xcolumn6 PCB WE SAE ISOB D6_IN BL6 BLB6 T6 F6 VDDP VDDSP VSS column
+Xcolumn7 PCB WE SAE ISOB D7_IN BL7 BLB7 T7 F7 VDDP VDDSP VSS column
+Xcolumn8 PCB WE SAE ISOB D8_IN BL8 BLB8 T8 F8 VDDP VDDSP VSS column
+Xcolumn9 PCB WE SAE ISOB D9_IN BL9 BLB9 T9 F9 VDDP VDDSP VSS column
+Xcolumn10 PCB WE SAE ISOB D10_IN BL10 BLB10 T10 F10 VDDP VDDSP VSS column
+Xcolumn11 PCB WE SAE ISOB D11_IN BL11 BLB11 T11 F11 VDDP VDDSP VSS column
+Xcolumn12 PCB WE SAE ISOB D12_IN BL12 BLB12 T12 F12 VDDP VDDSP VSS column
+Xcolumn13 PCB WE SAE ISOB D13_IN BL13 BLB13 T13 F13 VDDP VDDSP VSS column
+Xcolumn14 PCB WE SAE ISOB D14_IN BL14 BLB14 T14 F14 VDDP VDDSP VSS column
+Xcolumn15 PCB WE SAE ISOB D15_IN BL15 BLB15 T15 F15 VDDP VDDSP VSS column
 
 * COMPLETION
 Xcompletion T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
@@ -53,7 +53,7 @@ Xcompletion T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 
 * WIRE LOADS
 * Estimated from a cell of about 3.4 um by 2.6 um and 0.15 fF per um of wire.
-* Word lines span 17 cell widths, the dummy bitlines 16 cell heights as in a data column.
+* Word lines span 17 cell widths. The dummy column's own lines come from its extracted layout.
 Cwire_wl0 WL0 VSS 10.2f
 Cwire_wl1 WL1 VSS 10.2f
 Cwire_wl2 WL2 VSS 10.2f
@@ -70,15 +70,17 @@ Cwire_wl12 WL12 VSS 10.2f
 Cwire_wl13 WL13 VSS 10.2f
 Cwire_wl14 WL14 VSS 10.2f
 Cwire_wl15 WL15 VSS 10.2f
-Cwire_bld BLD VSS 6.4f
-Cwire_blbd BLBD VSS 6.4f
-Cwire_done DONE VSS 6.4f
 * Nets that run across the 17 columns.
 Cwire_sae SAE VSS 10f
+Cwire_isob ISOB VSS 10f
+* Word-line off runs back from the dummy column to the row decoder.
+Cwire_off OFF VSS 10f
 Cwire_pcb PCB VSS 10f
 Cwire_we WE VSS 10f
 Cwire_rst RST VSS 6f
 Cwire_wlen WLEN VSS 6f
+* RDONE from the completion tree under the columns to the sequencer.
+Cwire_rdone RDONE VSS 10f
 * Data to and from the io row, and rails to the completion tree.
 Cwire_d0 D0_IN VSS 5f
 Cwire_d1 D1_IN VSS 5f

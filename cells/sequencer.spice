@@ -11,8 +11,10 @@ Xbld_sense_p BLD_LOW BLD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as
 Xbld_sense_n BLD_LOW BLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 Xbld_high_p BLD_HIGH BLD_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 Xbld_high_n BLD_HIGH BLD_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* In a write BLBD is left floating near 0.9 V, so its sense is cut off while REQ is in.
 Xblbd_sense_p BLBD_LOW BLBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xblbd_sense_n BLBD_LOW BLBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xblbd_sense_n BLBD_LOW BLBD BLBD_SENSE_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xblbd_sense_off BLBD_SENSE_STACK REQIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 Xblbd_high_p BLBD_HIGH BLBD_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 Xblbd_high_n BLBD_HIGH BLBD_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
@@ -42,9 +44,9 @@ Xpcb_nor_pa PCB_STACK REQI VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 
 Xpcb_nor_pb PCBB WLEN PCB_STACK VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 Xpcb_nor_na PCBB REQI VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xpcb_nor_nb PCBB WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-* PCB drives 17 precharge stages, about 65 fF with wire.
-Xpcb_out_p PCB PCBB VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.54 ps=10.54
-Xpcb_out_n PCB PCBB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.675 as=0.675 pd=5.54 ps=5.54
+* PCB drives 17 precharge stages, about 60 fF with wire.
+Xpcb_out_p PCB PCBB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=0.945 as=0.945 pd=7.54 ps=7.54
+Xpcb_out_n PCB PCBB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.4725 as=0.4725 pd=4.04 ps=4.04
 * RST drives 16 dummy reset devices, about 20 fF with wire.
 Xrst_p RST PCB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 Xrst_n RST PCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
@@ -55,9 +57,9 @@ Xwlen_nand_pa WLENB REQI VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as
 Xwlen_nand_pb WLENB PCB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xwlen_nand_na WLENB REQI WLEN_STACK VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 Xwlen_nand_nb WLEN_STACK PCB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-* WLEN drives 16 row gates, about 60 fF with wire.
-Xwlen_out_p WLEN WLENB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-Xwlen_out_n WLEN WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+* WLEN drives 16 row gates, about 45 fF with wire.
+Xwlen_out_p WLEN WLENB VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+Xwlen_out_n WLEN WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 
 * READ AND WRITE ENABLES
 * Both follow WLEN, so SAE and WDONE cannot release WLOFF while a word line is still enabled.

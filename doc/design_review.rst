@@ -56,17 +56,18 @@ Cases R1, R2, D2 and D3 are answered by that change.
      - The word line stays on after the trigger and one bitline per column swings fully, so the read
        handshake reaches 4.6 to 6.5 pJ.
      - serious
-     - SAE drives WLOFFB into every row's last stage. The trigger uses an lvt PMOS so the dummy bitline
-       drops only about 0.6 V before the trigger. This is not enough yet, since the bitlines fall at about 4 V
-       per ns and still reach 0 V, and the read handshake takes 8.02 pJ at tt. The row is pending.
+     - Word-line-off now comes straight from the trigger (A2). The bitlines still fall at about 5.6 V per
+       ns and reach 0 V before the word line is off, and the read energy row is pending after three
+       recorded attempts (A3, doc/failures.md).
      - pattern ``read_energy_pj`` at tt with the array, sense amplifiers and io on their own sources,
        and ``bitline_min_v``.
    * - R6
      - One pattern run of about 3,000 BSIM4 devices takes tens of minutes on one thread.
      - serious
-     - Measured with the first cut: well over 15 minutes for one process, so the pattern bench runs its
-       two passes as two ngspice processes of 12 to 14 minutes of CPU each at tt, about 2.5 GB each. CI
-       runs three sign-off jobs at a time to stay within the machine's memory.
+     - Measured with the first cut: well over 15 minutes for one process. The pattern bench now runs
+       each pass as two processes of eight rows (four a corner), each about 9 minutes of CPU at tt and
+       2.6 GB, and starts from the array's initial state without an operating point, which took a third of
+       each process. CI runs two sign-off jobs at a time to stay within the machine's memory.
      - the README's results section and the CI log.
    * - R7
      - Minimum cell devices give an SNM sigma near 30 mV, and the weak corners are sf_cold and ff_hot.
@@ -97,8 +98,9 @@ Cases R1, R2, D2 and D3 are answered by that change.
    * - R11
      - A dummy bitline without the data column loads discharges faster than a data bitline.
      - minor
-     - The dummy bitlines carry a precharge stage, a write driver, the sense amplifier's input devices
-       and the same wire load as a data column.
+     - The dummy bitlines carry a precharge stage, a write driver and their drawn wire. The sense
+       amplifier load was taken off BLBD (A2), and the trigger and the sequencer's restore sense take its
+       place, so BLBD falls with the data bitlines.
      - pattern ``bitline_split_mv``.
    * - R12
      - After a write, BLBD high says nothing about the columns written low.
@@ -125,8 +127,8 @@ Cases R1, R2, D2 and D3 are answered by that change.
    * - D2
      - A live sense-amplifier latch on the dummy bitlines can charge BLBD in a write and fake a flip.
      - serious
-     - The dummy column keeps the amplifier's devices for their capacitance only, with source tied to
-       drain. With the write-done line BLBD no longer signals a write at all.
+     - The dummy column has no amplifier latch on its bitlines. With the write-done line BLBD no longer
+       signals a write at all.
      - dummy_write prints ``false_wdone`` from a write with the dummy word line held low (0 at tt,
        ss_cold, fs_hot and ff_hot), and pattern ``wdone_early_pulses``.
    * - D3
@@ -140,3 +142,126 @@ Cases R1, R2, D2 and D3 are answered by that change.
      - Both are added to the crossings of the block benches run outside CI. The write detector that the case
        is about was replaced by the write-done line.
      - doc/corners.md for the block benches. The pattern bench at these crossings is listed as pending.
+
+Review of the first cut
+-----------------------
+
+The first cut was read again as a designer would at a design review, with its netlists, benches and
+waveforms, and cases A1 to A8 were found. The changes to the trigger, word-line-off and isolation were then
+reviewed from the netlists by someone with no part in them, with short simulations at the worst corners.
+That review found one case (V1) and five observations (V2 to V6). Figures name their run. "Pattern" is
+the whole-macro pattern bench on the schematic through ``signoff sim``, "short run" the same deck playing
+six handshakes at row 15 and row 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The pattern read only 0x5555 and 0xAAAA. Q rests high, so a word of zeros is the costliest read.
+     - serious
+     - Each pass first writes and reads back 0x0000 (or 0xFFFF) at row 0, which keeps every cell of row 0
+       flipping once a pass. ``read_energy_pj`` is the largest over all reads, and the log names the word.
+     - pattern ``read_energy_pj`` at tt. The 0x0000 read is the costliest, 6.95 pJ in the pattern at tt
+       before the last energy changes.
+   * - A2
+     - BLBD carried 40 to 50 fF against 31 fF on a data bitline, and word-line-off went through the
+       SAE driver, so SAE rose with the data bitlines already near 0 V.
+     - serious
+     - The amplifier load is gone from the dummy bitlines. The trigger is a held latch whose output feeds a
+       small OFF driver straight to the row decoder's WLOFFB gate. The word line now falls 0.42 ns after the
+       trigger at tt (0.58 ns through SAE before). The data bitlines still reach 0 V, because a cell reads
+       at about 5.6 V per ns. Slower read bitlines were not built (A3).
+     - pattern prints the split at SAE and the least bitline voltage of every read at every corner, and
+       ``bitline_split_mv``.
+   * - A3
+     - Most of the read energy is periphery, and read time had 2 ns of slack at ss_cold.
+     - serious
+     - Three recorded attempts sized the periphery for energy (doc/failures.md). The short run's 0x0000 read
+       went from 9.44 pJ to 7.15 pJ with read REQ to ACK near 2.0 ns at tt and 2.97 ns at ss_cold. The
+       bitline wire estimate then rose to what the drawn dummy column extracts, and the held-write fix
+       (A5) added the rail thresholds' gating. The analysis puts the floor near 6 pJ while the bitlines
+       swing fully. The row stays pending with its figure.
+     - pattern ``read_energy_pj`` at tt, listed in signoff/pending.
+   * - A4
+     - REQ held high after a read: BLBD floats, leaks back past the trigger at fs_hot and ff_hot, SAE falls
+       and the row reopens.
+     - serious
+     - The trigger is a set latch, held by a PMOS and a series NMOS on TRIGGERB until RDEN falls, so SAE,
+       ISOB and OFF stay set for as long as REQ is held.
+     - hold bench, REQ held 50 us after ACK, rows ``review_held_read_q_valid``,
+       ``review_held_read_no_reopen`` and ``review_held_read_sense_held`` at every corner, all 0 at tt,
+       ss_cold, fs_hot and ff_hot.
+   * - A5
+     - A held write leaves a written-low latch node half low, with its rail inverter half on.
+     - minor
+     - The amplifier's isolation takes ISOB, high from the trigger on and through a write. The hold bench
+       still showed the latch node dragged before ISOB rose and leaking down to 0.76 V at ff_hot, 13.2 uA a
+       column. The rail thresholds are now NOR gates of the latch node and SAEB, held low while SAE is low,
+       and the sequencer's BLBD sense is cut off while REQ is in. At ff_hot a held write now draws 21.5 uA
+       against 21.9 uA idle, 0.02 uA of it from the sense supply (7.4 uA against 7.0 uA at fs_hot).
+     - hold bench ``held_write_current_ua``, ``held_write_sense_current_ua`` and ``idle_current_ua``.
+   * - A6
+     - The README said every row held at the crossings, where only the block benches had run.
+     - minor
+     - The README says which benches ran where. The pattern bench is run at four crossings by
+       ``make corners``.
+     - doc/corners.md.
+   * - A7
+     - RDONE went 0.12 to 0.24 V past its rails, and VDDP drooped 13 % at ff, 125 C, 1.62 V.
+     - minor
+     - The root C-element's state node now drives RDONE through two static stages, with a slow edge into
+       the last one and the wire to the sequencer (10 fF) counted. The short run at tt gives +26 mV and
+       -16 mV. The header is 200 um and the precharge devices smaller, so VDDP stays within 2.9 % at tt.
+     - pattern rows ``review_rdone_within_rails`` (at most 50 mV) and ``review_periphery_supply_droop``
+       (at most 5 %) at every corner, and the pattern at the ff 125 C 1.62 V crossing.
+   * - A8
+     - In a write the undriven bitline falls with the cell current and then stays near VDD less Vtn.
+     - observation
+     - None. The hold bench prints the least undriven data bitline in a held write (0.54 V at ss_cold,
+       0.80 V at tt, 0.85 V at ff_hot, 0.91 V at fs_hot). In 50 mismatch samples of the dummy_write bench
+       at ss_cold BLBD sat at 0.60 to 0.69 V at WDONE and every sample flipped first, by 0.49 ns at least.
+     - ``write_done_after_flip_mismatch`` (50 samples at ss_cold) and ``write_flip_margin_ns``.
+   * - V1
+     - ISOB follows WE through two gates, so in a write the written-low bitline drags a latch node to the
+       isolation floor (0.94 V at fs_hot) for 250 to 560 ps before ISOB cuts it off. With the first rail
+       inverters that left a crowbar path in a held write.
+     - minor
+     - The NOR thresholds of A5 hold their outputs low while SAE is low, so a dragged latch node draws no
+       current. Taking ISOB from PCB and an RW port would isolate earlier. That is not built, since the
+       latch node is restored through the bitline at the next precharge anyway.
+     - hold bench ``held_write_sense_current_ua`` at fs_hot and ff_hot.
+   * - V2
+     - The first-level C-elements' smaller pull-ups (W 1.2) beat their keepers slowly. GROUP rises in
+       0.87 ns at ss_cold and 1.41 ns at sf_cold in the return to zero (0.27 and 0.29 ns in the first cut).
+     - observation
+     - None. It lengthens only the return to zero, which no row bounds.
+     - startup and pattern at every corner.
+   * - V3
+     - The trigger's set threshold lies above the sequencer's BLBD-restored threshold (1.16 against 0.97 V
+       at tt, 1.42 against 1.26 V at ff_hot), so ACK can fall with BLBD under the trigger point.
+     - observation
+     - None. The next read's RDEN comes at least 1 ns later (the master's answer, the 0.5 ns set-up of RW
+       and 0.41 ns from REQ to RDEN), while BLBD covers that gap in under 30 ps with precharge on.
+     - pattern with the 0.2 ns master at every corner.
+   * - V4
+     - BLBD does not lead the data bitline (29 ps behind BLB at 1.2 V at ff_hot).
+     - observation
+     - The cell comment was corrected. The split at SAE is 0.9 to 1.0 V at the latch nodes.
+     - read_path, 50 samples at tt and ss_cold.
+   * - V5
+     - The root C-element's keeper-held state node swings 126 mV past VDD and 197 mV under ground at
+       ff_hot.
+     - observation
+     - None. Only one small inverter reads it, and RDONE stays within 50 mV.
+     - ``review_rdone_within_rails``.
+   * - V6
+     - RDONE pulses at power-up while VDDP ramps with REQ already high.
+     - observation
+     - None. The pulse ends 0.25 to 0.33 ns before READY rises, and ACKB never dips.
+     - startup bench at every corner.

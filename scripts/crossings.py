@@ -1,8 +1,10 @@
-"""Runs the shortest benches at the corner crossings through signoff sim and prints a Markdown table."""
+"""Runs the shortest block benches and the pattern bench at the corner crossings through signoff sim, and prints
+Markdown tables."""
 import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,8 +12,21 @@ CONFIGURATION = "benches/crossings.toml"
 OUT = "build/crossings"
 LOCKED = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 CROSSINGS = ["ss_hot", "ff_cold", "sf_hot", "fs_cold", "ff_hot_low"]
+PATTERN_CROSSINGS = ["ss_hot", "ff_cold", "fs_cold", "ff_hot_low"]
+# Whole-macro figures, each with its column heading and digits.
+PATTERN_FIGURES = [
+    ("read_ack_ns", "Read REQ to ACK (ns)", 2),
+    ("write_ack_ns", "Write REQ to ACK (ns)", 2),
+    ("bit_errors", "Bit errors", 0),
+    ("bitline_split_mv", "Bitline split at SAE (mV)", 0),
+    ("write_flip_margin_ns", "Flip margin (ns)", 2),
+    ("read_energy_pj", "Read energy (pJ)", 2),
+    ("rdone_overshoot_mv", "RDONE beyond the rails (mV)", 1),
+    ("vddp_droop_pct", "Periphery supply droop (%)", 2),
+]
 SAMPLES = 50
 CORES = 2
+RUNS_AT_ONCE = 2
 # The read SNM row is specified at 1.62 V at every corner.
 SNM_VDD = 1.62
 
@@ -21,6 +36,7 @@ RUNS = [
     ("read_snm", CROSSINGS, ["--samples", str(SAMPLES), "--at", f"vdd={SNM_VDD:g}"], ("row", "read_snm")),
     ("sense_offset", CROSSINGS, ["--samples", str(SAMPLES)], ("row", "sense_offset_sigma")),
     ("thresholds", LOCKED + CROSSINGS, [], ("figures", ["trigger_threshold_v", "done_threshold_v"])),
+    ("pattern", PATTERN_CROSSINGS, [], ("figures", [name for name, _, _ in PATTERN_FIGURES])),
 ]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -81,16 +97,20 @@ def corners():
     return {corner["name"]: corner for corner in included["corner"] + table["corner"]}
 
 
+def judge(bench, corner, extra, kind, what):
+    output = simulate(bench, corner, extra)
+    if kind == "row":
+        return parse_row(output, what)
+    return parse_figures(output, bench, corner, what)
+
+
 def measure():
-    results = {}
-    for bench, bench_corners, extra, (kind, what) in RUNS:
-        for corner in bench_corners:
-            output = simulate(bench, corner, extra)
-            if kind == "row":
-                results[(bench, corner)] = parse_row(output, what)
-            else:
-                results[(bench, corner)] = parse_figures(output, bench, corner, what)
-    return results
+    """Every run, RUNS_AT_ONCE at a time. Two pattern runs are eight processes of 2.6 GB."""
+    jobs = [(bench, corner, extra, kind, what)
+            for bench, bench_corners, extra, (kind, what) in RUNS for corner in bench_corners]
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = {(job[0], job[1]): pool.submit(judge, *job) for job in jobs}
+        return {key: future.result() for key, future in futures.items()}
 
 
 def table(results, all_corners):
@@ -111,8 +131,25 @@ def table(results, all_corners):
     return "\n".join(lines)
 
 
+def pattern_table(results, all_corners):
+    lines = ["| Corner | Process | VDD (V) | Temperature (C) | "
+             + " | ".join(heading for _, heading, _ in PATTERN_FIGURES) + " |",
+             "|---|---|---|---" + "|---" * len(PATTERN_FIGURES) + "|"]
+    for name in PATTERN_CROSSINGS:
+        corner = all_corners[name]
+        figures = results[("pattern", name)]
+        cells = [name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}"]
+        cells += [f"{figures[figure]:.{digits}f}" for figure, _, digits in PATTERN_FIGURES]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main():
-    print(table(measure(), corners()))
+    results = measure()
+    all_corners = corners()
+    print(table(results, all_corners))
+    print()
+    print(pattern_table(results, all_corners))
     return 0
 
 

@@ -3,7 +3,8 @@ import sys
 
 ROWS = 16
 COLUMNS = 16
-BITLINE_WIRE_FF_PER_CELL = 0.4  # metal2 over one cell height of about 2.6 um
+# Metal2 over one cell height. The drawn dummy column's BLD extracts 11.1 fF over its 16 cells.
+BITLINE_WIRE_FF_PER_CELL = 0.7
 
 
 def array_netlist():

@@ -95,3 +95,61 @@ def test_crossing_corners_in_configuration():
     assert set(crossings.LOCKED + crossings.CROSSINGS) <= set(all_corners)
     assert all_corners["ff_hot_low"]["process"] == "ff" and all_corners["ff_hot_low"]["vdd"] == 1.62
     assert all_corners["fs_cold"]["temp"] == -40
+
+
+# WHOLE-MACRO PATTERN BENCH
+
+PATTERN = [name for name, _, _ in crossings.PATTERN_FIGURES]
+
+
+def test_pattern_figures_of_the_named_corner_in_both_orders():
+    text = (CASES / "crossings_pattern.log").read_text()
+    for output in (text, reversed_lines(text)):
+        low = crossings.parse_figures(output, "pattern", "ff_hot_low", PATTERN)
+        hot = crossings.parse_figures(output, "pattern", "ff_hot", PATTERN)
+        assert low == {"read_ack_ns": 1.9021, "write_ack_ns": 1.1377, "bit_errors": 2, "bitline_split_mv": 1301.7,
+                       "write_flip_margin_ns": 0.3342, "read_energy_pj": 8.155, "rdone_overshoot_mv": 61.25,
+                       "vddp_droop_pct": 6.875}
+        assert hot["read_ack_ns"] == 1.5604 and hot["vddp_droop_pct"] == 3.1
+
+
+def test_pattern_figure_not_a_number_fails():
+    with pytest.raises(ValueError, match="rdone_overshoot_mv=nan"):
+        crossings.parse_figures((CASES / "crossings_pattern_garbled.log").read_text(), "pattern", "fs_cold", PATTERN)
+
+
+def test_pattern_figure_missing_fails():
+    text = (CASES / "crossings_pattern.log").read_text().replace(", vddp_droop_pct=6.875", "")
+    with pytest.raises(ValueError, match="no vddp_droop_pct at ff_hot_low"):
+        crossings.parse_figures(text, "pattern", "ff_hot_low", PATTERN)
+
+
+def test_pattern_runs_at_the_four_crossings():
+    runs = {bench: bench_corners for bench, bench_corners, _, _ in crossings.RUNS}
+    assert runs["pattern"] == ["ss_hot", "ff_cold", "fs_cold", "ff_hot_low"]
+    all_corners = crossings.corners()
+    wanted = {"ss_hot": ("ss", 125, 1.62), "ff_cold": ("ff", -40, 1.98), "fs_cold": ("fs", -40, 1.62),
+              "ff_hot_low": ("ff", 125, 1.62)}
+    for name, (process, temp, vdd) in wanted.items():
+        corner = all_corners[name]
+        assert (corner["process"], corner["temp"], corner["vdd"]) == (process, temp, vdd)
+    configuration = crossings.tomllib.loads((crossings.ROOT / crossings.CONFIGURATION).read_text())
+    bench = next(bench for bench in configuration["bench"] if bench["name"] == "pattern")
+    assert bench["command"] == "python3 benches/pattern_run.py"
+
+
+def test_pattern_table_row_per_crossing():
+    text = (CASES / "crossings_pattern.log").read_text()
+    figures = crossings.parse_figures(text, "pattern", "ff_hot_low", PATTERN)
+    results = {("pattern", name): dict(figures, read_ack_ns=index + 1.0)
+               for index, name in enumerate(crossings.PATTERN_CROSSINGS)}
+    lines = crossings.pattern_table(results, crossings.corners()).splitlines()
+    assert len(lines) == 2 + 4
+    assert lines[0].count("|") == lines[1].count("|") == lines[2].count("|") == 13
+    assert lines[-1] == "| ff_hot_low | ff | 1.62 | 125 | 4.00 | 1.14 | 2 | 1302 | 0.33 | 8.15 | 61.2 | 6.88 |"
+    assert lines[2].startswith("| ss_hot | ss | 1.62 | 125 | 1.00 |")
+
+
+def test_pattern_table_without_a_crossing_fails():
+    with pytest.raises(KeyError):
+        crossings.pattern_table({}, crossings.corners())

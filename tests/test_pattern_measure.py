@@ -65,7 +65,7 @@ def pattern_names():
     """Vectors the pattern deck leaves, time aside."""
     names = ["v(req)", "v(ack)", "v(rw)", "v(pd)"] + [f"v(a{bit})" for bit in range(4)]
     names += [f"v({pin}{bit})" for pin in ("d", "q") for bit in range(16)]
-    names += [f"v(xdut.{net})" for net in ("sae", "wdone", "rdone", "bld", "blbd")]
+    names += [f"v(xdut.{net})" for net in ("sae", "wdone", "rdone", "bld", "blbd", "vddp")]
     names += [f"v(xdut.{line}{index})" for line in ("wl", "bl", "blb") for index in range(16)]
     names += [cell(row, column) for row in range(16) for column in range(16)]
     return names + ["i(vcore)", "i(varray)", "i(vsense)", "i(vio)"]
@@ -93,12 +93,13 @@ def build(steps, vdd=VDD):
 
     Write options: ack_ns, wl_ns, flip_ns {column: ns}, never_flip {column},
     flip_back {column: (flip ns, back ns)} before the flip, wdone_ns, blbd_v,
-    rdone_v, q_dip {bit: volts}, early_wdone, sae_pulse, sae_wobble, currents_ma.
+    rdone_v, rdone_under_v, q_dip {bit: volts}, early_wdone, sae_pulse, sae_wobble, currents_ma.
     Read options: ack_ns, sae_ns, split_v {column: volts} or a number, q_low_v,
-    q_at_ack {bit: volts}, floor_v, tail_ma, currents_ma. Both: no_ack, ack_stays.
+    q_at_ack {bit: volts}, floor_v, rdone_top_v, tail_ma, currents_ma.
+    Both: no_ack, ack_stays, vddp_v (least periphery supply, 98 % of supply by default).
     """
     waves = {name: Pwl(0.0) for name in pattern_names()}
-    high = ["v(xdut.bld)", "v(xdut.blbd)"] + [f"v(q{bit})" for bit in range(16)]
+    high = ["v(xdut.bld)", "v(xdut.blbd)", "v(xdut.vddp)"] + [f"v(q{bit})" for bit in range(16)]
     high += [f"v(xdut.{side}{column})" for side in ("bl", "blb") for column in range(16)]
     for name in high:
         waves[name] = Pwl(vdd)
@@ -129,6 +130,10 @@ def build(steps, vdd=VDD):
                            ("sense", "i(vsense)"), ("io", "i(vio)")):
             amps = step.get("currents_ma", CURRENTS_MA)[part] * 1e-3
             waves[name].pulse(req + 0.1 * NS, req + 1.1 * NS, -amps)
+        vddp = waves["v(xdut.vddp)"]
+        vddp.point(req + 0.2 * NS, vdd)
+        vddp.point(req + 0.4 * NS, step.get("vddp_v", 0.98 * vdd))
+        vddp.point(req + 0.6 * NS, vdd)
         if step.get("no_ack"):
             req_fall = req + 30 * NS
             waves["v(req)"].ramp(req_fall, 0.0)
@@ -172,7 +177,10 @@ def sense(waves, step, req, ack, ack_fall, vdd, cells):
         low.point(sae + 0.3 * NS, floor)
         low.ramp(ack_fall, vdd)
     waves["v(xdut.sae)"].pulse(sae, ack_fall, vdd)
-    waves["v(xdut.rdone)"].pulse(sae + 0.3 * NS, ack_fall, vdd)
+    rdone = waves["v(xdut.rdone)"]
+    rdone.ramp(sae + 0.3 * NS, step.get("rdone_top_v", vdd))
+    rdone.point(sae + 0.35 * NS, vdd)
+    rdone.ramp(ack_fall, 0.0)
     for bit in range(16):
         stored = cells[step["address"], bit]
         rail = vdd if stored else step.get("q_low_v", 0.05 * vdd)
@@ -194,6 +202,9 @@ def store(waves, step, req, ack, ack_fall, vdd, cells):
     blbd.point(req + 0.9 * NS, step.get("blbd_v", 0.1))
     blbd.ramp(ack_fall, vdd)
     rdone = waves["v(xdut.rdone)"]
+    rdone.point(req + 0.2 * NS, 0.0)
+    rdone.point(req + 0.25 * NS, step.get("rdone_under_v", 0.0))
+    rdone.point(req + 0.3 * NS, 0.0)
     rdone.point(req + 0.6 * NS, 0.0)
     rdone.point(req + 0.7 * NS, step.get("rdone_v", 0.15 * vdd))
     rdone.point(req + 0.8 * NS, 0.0)
@@ -345,6 +356,8 @@ def test_figures_of_a_clean_sequence(tmp_path, capsys):
     assert figures["q_write_dip_pct"] == pytest.approx(7.0, abs=1e-4)
     assert figures["ack_before_sae"] == 0
     assert figures["bitline_min_v"] == pytest.approx(0.2, abs=1e-5)
+    assert figures["rdone_overshoot_mv"] == 0
+    assert figures["vddp_droop_pct"] == pytest.approx(2.0, abs=1e-4)
     assert figures["handshakes"] == 4
     assert figures["incomplete_handshakes"] == 0
 
@@ -354,14 +367,17 @@ def test_figures_follow_the_supply(tmp_path, capsys):
     assert figures["level_error_pct"] == pytest.approx(5.0, abs=1e-4)
     assert figures["read_energy_pj"] == pytest.approx(1.62 * 6.5, abs=1e-4)
     assert figures["rdone_write_peak_pct"] == pytest.approx(15.0, abs=1e-4)
+    assert figures["vddp_droop_pct"] == pytest.approx(2.0, abs=1e-4)
 
 
-WRITE_SLOW = dict(ack_ns=1.8, flip_ns={9: 1.5}, rdone_v=0.36, q_dip={2: 0.9 * VDD}, blbd_v=0.3)
-WRITE_FAST = dict(ack_ns=1.5, rdone_v=0.27, q_dip={7: 0.93 * VDD}, blbd_v=0.1)
-READ_SLOW = dict(ack_ns=2.6, split_v={4: 0.2}, q_low_v=0.036, floor_v=0.35,
-                 currents_ma=dict(core=4.0, array=1.0, sense=1.0, io=1.0))
-READ_COSTLY = dict(ack_ns=2.0, split_v=0.3, q_low_v=0.18, floor_v=0.25,
-                   currents_ma=dict(core=1.5, array=3.0, sense=0.75, io=4.5))
+WRITE_SLOW = dict(ack_ns=1.8, flip_ns={9: 1.5}, rdone_v=0.36, q_dip={2: 0.9 * VDD}, blbd_v=0.3,
+                  rdone_under_v=-0.045, vddp_v=0.97 * VDD)
+WRITE_FAST = dict(ack_ns=1.5, rdone_v=0.27, q_dip={7: 0.93 * VDD}, blbd_v=0.1, rdone_under_v=-0.01,
+                  vddp_v=0.99 * VDD)
+READ_SLOW = dict(ack_ns=2.6, split_v={4: 0.2}, q_low_v=0.036, floor_v=0.35, rdone_top_v=VDD + 0.03,
+                 vddp_v=0.95 * VDD, currents_ma=dict(core=4.0, array=1.0, sense=1.0, io=1.0))
+READ_COSTLY = dict(ack_ns=2.0, split_v=0.3, q_low_v=0.18, floor_v=0.25, rdone_top_v=VDD + 0.02,
+                   vddp_v=0.96 * VDD, currents_ma=dict(core=1.5, array=3.0, sense=0.75, io=4.5))
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -386,6 +402,47 @@ def test_worst_is_picked_in_either_order(tmp_path, capsys, swap):
     assert figures["rdone_write_peak_pct"] == pytest.approx(20.0, abs=1e-4)
     assert figures["q_write_dip_pct"] == pytest.approx(10.0, abs=1e-4)
     assert figures["bitline_min_v"] == pytest.approx(0.25, abs=1e-5)
+    assert figures["rdone_overshoot_mv"] == pytest.approx(45.0, abs=1e-6)
+    assert figures["vddp_droop_pct"] == pytest.approx(5.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_rdone_overshoot_takes_the_larger_rail(tmp_path, capsys, swap):
+    # 30 mV over the supply in a read against 20 mV under ground in a write, then 10 against 25
+    over, under = (0.03, -0.02) if not swap else (0.01, -0.025)
+    steps = [write(0, checkerboard(0), rdone_under_v=under), read(0, rdone_top_v=VDD + over)]
+    figures, _, _ = run(tmp_path, steps, capsys)
+    assert figures["rdone_overshoot_mv"] == pytest.approx(25.0 if swap else 30.0, abs=1e-6)
+
+
+def test_vddp_droop_is_a_share_of_the_supply(tmp_path, capsys):
+    steps = [write(0, checkerboard(0), vddp_v=1.62 - 0.081), read(0, vddp_v=1.62 - 0.0405)]
+    figures, _, _ = run(tmp_path, steps, capsys, vdd=1.62)
+    assert figures["vddp_droop_pct"] == pytest.approx(5.0, abs=1e-4)
+
+
+def test_each_read_has_a_note_line(tmp_path, capsys):
+    vectors, _, _ = build(BASIC[:2] + [read(0, split_v={3: 0.25}, floor_v=0.31), read(1)])
+    write_raw(tmp_path / "p.raw", vectors)
+    assert pattern_measure.main([str(tmp_path / "p.raw"), "--vdd", "1.8"]) == 0
+    lines = [line for line in capsys.readouterr().err.splitlines() if line.startswith("read handshake")]
+    assert lines == ["read handshake 2 address 0 word 0x5555, least split at SAE 250.0 mV, "
+                     "least bitline 0.3100 V",
+                     "read handshake 3 address 1 word 0xaaaa, least split at SAE 300.0 mV, "
+                     "least bitline 0.2000 V"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_costliest_read_is_named_by_its_word(tmp_path, capsys, swap):
+    costly = dict(currents_ma=dict(core=2.0, array=2.0, sense=0.5, io=6.0))
+    reads = [read(0, **costly), read(1)] if not swap else [read(0), read(1, **costly)]
+    vectors, _, _ = build([write(0, 0x0000), write(1, checkerboard(1))] + reads)
+    write_raw(tmp_path / "p.raw", vectors)
+    assert pattern_measure.main([str(tmp_path / "p.raw"), "--vdd", "1.8"]) == 0
+    captured = capsys.readouterr()
+    assert figures_of(captured.out)["read_energy_pj"] == pytest.approx(1.8 * 10.5, abs=1e-4)
+    word = "0xaaaa" if swap else "0x0000"
+    assert f"read of address {int(swap)} word {word} draws the most energy, 18.900 pJ" in captured.err
 
 
 @pytest.mark.parametrize("last", [False, True])
@@ -499,11 +556,21 @@ def test_missing_file_fails(tmp_path, capsys):
     fails([str(tmp_path / "none.raw"), "--vdd", "1.8"], capsys, "cannot open")
 
 
-def test_missing_vector_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["v(xdut.vddp)", "v(xdut.rdone)", "v(xdut.xarray.xcell_1_9.q)"])
+def test_missing_vector_fails(tmp_path, capsys, name):
     vectors, _, _ = build(BASIC)
-    names = [name for name in vectors if name != "v(xdut.xarray.xcell_7_9.q)"]
+    write_raw(tmp_path / "p.raw", vectors, [other for other in vectors if other != name])
+    fails([str(tmp_path / "p.raw"), "--vdd", "1.8"], capsys, name)
+
+
+def test_cells_of_rows_not_written_may_be_left_out(tmp_path, capsys):
+    # BASIC writes rows 0 and 1 alone
+    vectors, _, _ = build(BASIC)
+    names = [name for name in vectors if "xcell_" not in name or name.startswith(("v(xdut.xarray.xcell_0_",
+                                                                                  "v(xdut.xarray.xcell_1_"))]
     write_raw(tmp_path / "p.raw", vectors, names)
-    fails([str(tmp_path / "p.raw"), "--vdd", "1.8"], capsys, "v(xdut.xarray.xcell_7_9.q)")
+    assert pattern_measure.main([str(tmp_path / "p.raw"), "--vdd", "1.8"]) == 0
+    assert figures_of(capsys.readouterr().out)["bit_errors"] == 0
 
 
 @pytest.mark.parametrize("damage", ["truncated", "header", "noise", "empty", "nan"])
@@ -580,6 +647,21 @@ def test_merge_adds_counts_and_keeps_the_worst_in_both_orders():
         assert figures["write_flip_margin_ns"] == 0.2
         assert figures["read_energy_pj"] == 3.5
         assert figures["energy_core_pj"] == 2.0
+
+
+def test_merge_of_four_runs_keeps_the_review_worsts():
+    runs = [run_figures(bit_errors=errors, rdone_overshoot_mv=overshoot, vddp_droop_pct=droop,
+                        bitline_split_mv=split)
+            for errors, overshoot, droop, split in ((0, 12.0, 3.0, 900.0), (2, 41.0, 2.0, 700.0),
+                                                    (1, 0.0, 7.5, 800.0), (0, 5.0, 1.0, 1000.0))]
+    for order in (runs, runs[::-1]):
+        figures, unmeasured = pattern_measure.merge([(found, {}) for found in order])
+        assert unmeasured == {}
+        assert figures["bit_errors"] == 3
+        assert figures["handshakes"] == 128
+        assert figures["rdone_overshoot_mv"] == 41.0
+        assert figures["vddp_droop_pct"] == 7.5
+        assert figures["bitline_split_mv"] == 700.0
 
 
 def test_merge_leaves_out_a_figure_missing_from_any_run():

@@ -84,3 +84,69 @@ stated.
   inverters conduct.
 - Fix: the standby bench sets the array to a checkerboard by .ic and takes the current after PD has
   held the periphery off for 19 us.
+
+## Read energy over the limit on the worst word
+
+Reading 0x0000 is the costliest read, because Q returns high between reads and every 0 bit swings its pin,
+its driver and the heavier F rail. The figures below are from a short run of the pattern bench's deck at
+tt (write and read 0x0000 and 0xFFFF at row 15, then 0x5555 at row 0), schematic, with the energy of the
+0x0000 read split by supply (core with the periphery, sense amplifiers, io).
+
+| Step | 0x0000 read (pJ) | core | sense | io | Read REQ to ACK at tt (ns) |
+|---|---|---|---|---|---|
+| First cut | 9.44 | 5.16 | 1.84 | 2.44 | 1.99 |
+| Attempt 1 | 7.76 | 4.15 | 1.18 | 2.44 | 2.02 |
+| Attempt 2 | 7.23 | 3.97 | 1.11 | 2.15 | 1.96 |
+| Attempt 3 | 7.15 | 3.87 | 1.12 | 2.15 | 2.01 |
+
+- Attempt 1: the dummy column lost its sense amplifier load, the trigger became a held latch with
+  word-line-off straight from it, the amplifier gained an isolation gate of its own (ISOB), latch pairs
+  went from 1 um2 to 0.5 um2 of NMOS, the tail from W 3.0 to 1.0, the rail NANDs and the completion
+  stacks to near minimum. The sense supply fell by a third. Every bitline still reached 0 V.
+- Attempt 2: smaller Q drivers and output NANDs, WLEN and WLOFFB devices cut to W 0.42 and 1.0 in all 16
+  row gates, and precharge devices from W 1.0 to 0.64. The word line now falls 0.43 ns after the trigger,
+  but every bitline still reached 0 V. The same short run at ss_cold read in 2.97 ns and wrote in 1.69 ns.
+- Attempt 3: smaller PCB, WLEN and SAE drivers for their lighter loads, isolation devices from W 0.84 to
+  0.55 with a smaller ISOB driver, and first-level C-element pull-ups from W 1.5 to 1.2. It gained 0.08 pJ.
+- Cause: the bitlines still swing fully. A cell reads at about 170 uA, so a data bitline falls at about
+  5.6 V per ns at tt, and the word line is on for 0.7 ns (0.27 ns from its rise to the trigger, 0.43 ns
+  from the trigger to its fall through OFF, WLOFFB, the row gate and its driver). Even a loop of 0.1 ns
+  from trigger to word line would leave a swing near 1 V. Restoring 16 bitlines of about 34 fF each (the
+  latch node rides the bitline until ISOB) costs about 1.7 pJ, and the 16 Q pins with their buffer inputs
+  and wire about 1.4 pJ more on a word of zeros. With the rest of the periphery near its floor (about
+  2 pJ for SAE, ISOB, PCB, WLEN, WLOFFB, the word line, the rails and the completion tree), the worst read
+  stays near 6 pJ or more. Reaching 5 pJ needs a bitline swing under about 0.5 V, so a read current about
+  four times smaller at the same write margin (for example an underdriven read word line from a
+  regulated level, which at ss_cold pushes read REQ to ACK past its limit with a simple follower), or a
+  different sense scheme whose latch does not ride the bitlines. Neither is built, so the energy row
+  stays pending with 7.15 pJ as its best figure.
+
+## Held write still drew crowbar current at hot corners
+
+- Seen: the hold bench (REQ held 50 us after ACK) at ff_hot drew 13.2 uA a column from the sense supply in a
+  held write, against 0.0003 uA idle, with ISOB already cutting the amplifier off the bitlines in writes.
+- Cause: ISOB follows WE through two gates, so the written-low bitline pulls a latch node to the isolation
+  floor for 250 to 560 ps first. At 125 C the isolated node then leaks toward the bitline through the off
+  isolation device, to 0.76 V by 100 us, and the low-threshold rail inverter sits half on.
+- Fix: each rail threshold is a NOR of its latch node and a local SAEB, held low while SAE is low, so no path
+  runs through a half-low latch node. The same bench gives 0.02 uA from the sense supply at ff_hot. The
+  sequencer's BLBD restore sense, which a write leaves near 0.9 V, is cut off while REQ is in (7 uA at tt
+  before).
+
+## RDONE lifted past VDD by its own output stage
+
+- Seen: with the root C-element buffered by two static inverters, RDONE still rose 51 mV above VDD at tt
+  just before it fell in the return to zero.
+- Cause: the fast edge of the first buffer coupled through the last stage's gate-drain capacitance into an
+  RDONE that carried only a few gate loads.
+- Fix: a minimum first buffer for a slower edge, and the 10 fF wire from the tree to the sequencer, which the
+  first cut left out. The short run at tt gives +26 mV.
+
+## Extracted amplifier resolved one way whatever the split
+
+- Seen: the first extracted sense amplifier always pulled SA low in the sense_offset bench.
+- Cause: SAB's track ran beside the SAE track and took 1.43 fF from it against 0.61 fF on SA, so the rising
+  SAE kicked SAB up.
+- Fix: VSS shield tracks on both sides of SA and SAB with SAE below them, and SAE run on to the mirror
+  position after the SAE inverter was added. The systematic offset is -1.27 mV at tt, -0.99 mV at ss_cold
+  and -1.50 mV at ff_hot (sense_offset with no mismatch, extracted).
