@@ -19,11 +19,15 @@ Xblbd_high_p BLBD_HIGH BLBD_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 Xblbd_high_n BLBD_HIGH BLBD_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * READY
-* Set once power-down is released and both dummy bitlines are restored from VDDP, cleared by power-down.
+* Set once power-down is released, both dummy bitlines are restored from VDDP and no completion is shown,
+* cleared by power-down.
 * Until then REQ is ignored, so no word line opens onto sagged bitlines.
 Xready_set_pd READYB PDB READY_STACK_HIGH VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xready_set_bld READY_STACK_HIGH BLD_HIGH READY_STACK_LOW VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xready_set_blbd READY_STACK_LOW BLBD_HIGH VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+Xready_set_blbd READY_STACK_LOW BLBD_HIGH READY_STACK_DONE VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+* The completion tree settles after VDDP and can show RDONE high for a while, so READY also waits for
+* RDONE and WDONE to be low. A request held through the release would otherwise be acknowledged at once.
+Xready_set_done READY_STACK_DONE DONE_NONE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xready_clear READYB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xready_out_p READY READYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 Xready_out_n READY READYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38

@@ -149,9 +149,10 @@ Review of the first cut
 The first cut was read again as a designer would at a design review, with its netlists, benches and
 waveforms, and cases A1 to A8 were found. The changes to the trigger, word-line-off and isolation were then
 reviewed from the netlists by someone with no part in them, with short simulations at the worst corners.
-That review found one case (V1) and five observations (V2 to V6). Figures name their run. "Pattern" is
-the whole-macro pattern bench on the schematic through ``signoff sim``, "short run" the same deck playing
-six handshakes at row 15 and row 0.
+That review found one case (V1) and five observations (V2 to V6), and V6 later failed in the startup
+bench. Figures name their run. "Pattern" is the whole-macro pattern bench through ``signoff sim``, "short
+run" the same deck playing six handshakes at row 15 and row 0, and "CI" the run of ``.ci/run`` on a fresh
+clone with the drawn core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +168,8 @@ six handshakes at row 15 and row 0.
      - serious
      - Each pass first writes and reads back 0x0000 (or 0xFFFF) at row 0, which keeps every cell of row 0
        flipping once a pass. ``read_energy_pj`` is the largest over all reads, and the log names the word.
-     - pattern ``read_energy_pj`` at tt. The 0x0000 read is the costliest, 6.95 pJ in the pattern at tt
-       before the last energy changes.
+     - pattern ``read_energy_pj`` at tt. The 0x0000 read is the costliest, 10.13 pJ with the extracted
+       core in CI (6.95 pJ on the schematic before the core was drawn).
    * - A2
      - BLBD carried 40 to 50 fF against 31 fF on a data bitline, and word-line-off went through the
        SAE driver, so SAE rose with the data bitlines already near 0 V.
@@ -185,8 +186,10 @@ six handshakes at row 15 and row 0.
      - Three recorded attempts sized the periphery for energy (doc/failures.md). The short run's 0x0000 read
        went from 9.44 pJ to 7.15 pJ with read REQ to ACK near 2.0 ns at tt and 2.97 ns at ss_cold. The
        bitline wire estimate then rose to what the drawn dummy column extracts, and the held-write fix
-       (A5) added the rail thresholds' gating. The analysis puts the floor near 6 pJ while the bitlines
-       swing fully. The row stays pending with its figure.
+       (A5) added the rail thresholds' gating, and the drawn amplifier, 24 um wide and not yet folded to a
+       column pitch, added about 3 pJ of wiring (10.13 pJ at tt in CI). Read REQ to ACK is 4.18 ns at
+       ss_cold with the extracted core. The analysis puts the floor near 6 pJ while the bitlines swing
+       fully. The row stays pending with its figure.
      - pattern ``read_energy_pj`` at tt, listed in signoff/pending.
    * - A4
      - REQ held high after a read: BLBD floats, leaks back past the trigger at fs_hot and ff_hot, SAE falls
@@ -216,8 +219,9 @@ six handshakes at row 15 and row 0.
      - RDONE went 0.12 to 0.24 V past its rails, and VDDP drooped 13 % at ff, 125 C, 1.62 V.
      - minor
      - The root C-element's state node now drives RDONE through two static stages, with a slow edge into
-       the last one and the wire to the sequencer (10 fF) counted. The short run at tt gives +26 mV and
-       -16 mV. The header is 200 um and the precharge devices smaller, so VDDP stays within 2.9 % at tt.
+       the last one and the wire to the sequencer (10 fF) counted. RDONE stays within 35.6 mV of its rails
+       at every corner in CI. The header is 320 um and the precharge devices smaller, so VDDP stays within
+       4.07 % at ff_hot in CI and 4.16 % at ff, 125 C, 1.62 V.
      - pattern rows ``review_rdone_within_rails`` (at most 50 mV) and ``review_periphery_supply_droop``
        (at most 5 %) at every corner, and the pattern at the ff 125 C 1.62 V crossing.
    * - A8
@@ -262,6 +266,8 @@ six handshakes at row 15 and row 0.
      - ``review_rdone_within_rails``.
    * - V6
      - RDONE pulses at power-up while VDDP ramps with REQ already high.
-     - observation
-     - None. The pulse ends 0.25 to 0.33 ns before READY rises, and ACKB never dips.
-     - startup bench at every corner.
+     - serious
+     - Seen first as an observation, with the pulse ending 0.25 to 0.33 ns before READY rose. With the
+       extracted core at tt it outlasted READY and the held REQ was acknowledged at once with Q at 0xFFFF.
+       READY now also waits for RDONE and WDONE to be low.
+     - startup bench at every corner (``errors``).

@@ -32,11 +32,12 @@ SNM_VDD = 1.62
 
 # RUNS
 # Bench, corners, extra arguments, and what is read back: a row's figure or printed figures.
+# The pattern runs are the longest, so they start first.
 RUNS = [
+    ("pattern", PATTERN_CROSSINGS, [], ("figures", [name for name, _, _ in PATTERN_FIGURES])),
     ("read_snm", CROSSINGS, ["--samples", str(SAMPLES), "--at", f"vdd={SNM_VDD:g}"], ("row", "read_snm")),
     ("sense_offset", CROSSINGS, ["--samples", str(SAMPLES)], ("row", "sense_offset_sigma")),
     ("thresholds", LOCKED + CROSSINGS, [], ("figures", ["trigger_threshold_v", "done_threshold_v"])),
-    ("pattern", PATTERN_CROSSINGS, [], ("figures", [name for name, _, _ in PATTERN_FIGURES])),
 ]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -17,18 +17,37 @@ and 1.8 V draws 8% more NMOS current and 13% less PMOS current at sf than at tt.
 
 ## Runs
 
-Every run is on the schematic netlists, through `signoff sim` with the configuration
-`benches/crossings.toml`. It includes the locked limits and adds the five crossings. It is kept out of
-`signoff/` because CI signs off every configuration there. `make corners` runs `scripts/crossings.py`,
-which repeats every run below and prints the results table.
+Every run goes through `signoff sim` with the configuration `benches/crossings.toml`. It includes the locked
+limits, adds the five crossings and simulates the dummy column and the sense amplifier from their extracted
+layouts, as signoff/seltide.toml does. It is kept out of `signoff/` because CI signs off every
+configuration there. `make corners` runs `scripts/crossings.py`, which repeats every run below, two at a
+time, and prints the results tables. A whole `make corners` takes about an hour of wall time on 8 cores and
+was not run in one piece. The runs that were made are named in each section.
 
 | Bench | Figure | Corners | Mismatch samples |
 |---|---|---|---|
+| pattern | read and write REQ to ACK, bit errors, bitline split, flip margin, read energy, RDONE and VDDP | ss_hot, ff_cold, fs_cold, ff_hot_low | none |
 | read_snm | read static noise margin at 1.62 V, mean less three sigma | the five crossings | 50 |
 | sense_offset | sense amplifier input offset, sigma | the five crossings | 50 |
 | thresholds | read trigger and write-done thresholds of the dummy column | the five crossings and the five locked corners | none |
 
-## Results
+## Whole macro at the crossings
+
+The pattern bench (68 handshakes in four processes, the dummy column and the sense amplifier extracted from
+their layout) ran at two crossings through `signoff sim benches/crossings.toml pattern --corner C`, the run
+that `make corners` makes for each pattern crossing. Figures are from the extracted core.
+
+| Corner | Read REQ to ACK (ns) | Write REQ to ACK (ns) | Bit errors | Split at SAE (mV) | Flip margin (ns) | Read energy (pJ) | RDONE beyond the rails (mV) | Periphery supply droop (%) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 3.92 | 1.94 | 0 | 1551 | 0.73 | 8.39 | 25.4 | 1.69 |
+| ff_hot_low | 2.77 | 1.36 | 0 | 1560 | 0.47 | 8.60 | 19.2 | 4.16 |
+
+- Every row that the locked corners judge holds at both crossings. Read energy is listed for reference, the
+  row itself is judged at tt alone.
+- ss_hot reads faster than ss_cold (3.92 against 4.18 ns in CI) and writes about as fast (1.94 against
+  1.99 ns). ff_hot_low, where the first cut's periphery supply drooped 13 %, now stays within 4.16 % of VDD.
+
+## Block benches of the first cut
 
 | Corner | Process | VDD (V) | Temperature (C) | Read SNM at 1.62 V, mean less 3 sigma (mV) | Sense offset sigma (mV) | Read trigger threshold (V) | BLBD drop to the trigger (V) | Write-done threshold (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -54,6 +73,11 @@ which repeats every run below and prints the results table.
   half supply at 810 mV. It came from sample 43, whose offset of 0.37 mV lies next to the 0 mV split the
   bench tries. No other sample sagged by more than 354 mV.
 
+The table above is from the first cut, before the sense amplifier, the read trigger and the word-line-off
+path were changed and before the core was drawn. The bitcell of the read SNM rows is unchanged. The sense
+offset and the trigger threshold at the crossings have not been run again on the present circuit, and are
+listed in signoff/pending as part of `crossings-pattern`.
+
 ## Thresholds bench
 
 `benches/thresholds.sp` holds one dummy column with read enabled, reset held, and precharge and write off.
@@ -73,9 +97,7 @@ steps around its crossing. A sweep that crosses half supply other than once void
 
 ## Not run
 
-- The whole-macro pattern bench is not run at the crossings by this script. Read and write REQ to ACK,
-  the write flip margin, the bitline split and the output level at ACK are therefore not known there. The
-  pending list holds this as `crossings-pattern`.
-- The startup and standby benches are not run at the crossings.
+- The pattern bench at fs_cold and ff_cold.
+- The sense_offset and thresholds benches at the crossings on the present circuit, and the startup and
+  standby benches at the crossings.
 - The thresholds are taken on nominal devices, without mismatch samples.
-- Every figure is on the schematic, since the core is not drawn yet.

@@ -150,3 +150,13 @@ tt (write and read 0x0000 and 0xFFFF at row 15, then 0x5555 at row 0), schematic
 - Fix: VSS shield tracks on both sides of SA and SAB with SAE below them, and SAE run on to the mirror
   position after the SAE inverter was added. The systematic offset is -1.27 mV at tt, -0.99 mV at ss_cold
   and -1.50 mV at ff_hot (sense_offset with no mismatch, extracted).
+
+## ACK at once after power-down release with REQ held
+
+- Seen: the startup bench at tt with the extracted core acknowledged its first read 0.96 ns after REQ with Q
+  at 0xFFFF, and the read after the power-down pulse returned 0xFFFF too (27 wrong bits). The pattern
+  bench, which starts idle, did not show it.
+- Cause: with RDONE now behind two static stages from a keeper-held state node, the completion tree came out
+  of the VDDP ramp with RDONE high (1.75 V) for longer than the dummy bitlines took to restore, so READY rose
+  with RDONE still high and the held REQ set ACK.
+- Fix: READY also waits for RDONE and WDONE to be low (the sequencer's NOR of the two in its set stack).
