@@ -101,10 +101,14 @@ Xack_set_req ACK_STACK REQI VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54
 * ACKB rises when REQI, RDONE and WDONE are low and both dummy bitlines are restored, through one device
 * driven by a static NAND4. A stack of those conditions on ACKB itself shared the charge of its inner nodes
 * with ACKB and lifted it before the conditions were met.
+* DONE_NONE = NOR(RDONE, WDONE, DET). DET keeps it low until the write-done line is restored, after a write
+* and after power-down, so neither ACK's release nor READY lets the next write start on a low line.
 Xnone_pa NONE_STACK RDONE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xnone_pb DONE_NONE WDONE NONE_STACK VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+Xnone_pb NONE_STACK_LOW WDONE NONE_STACK VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+Xnone_pc DONE_NONE DET NONE_STACK_LOW VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xnone_na DONE_NONE RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 Xnone_nb DONE_NONE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Xnone_nc DONE_NONE DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 Xrelease_na RELEASEB REQIB RELEASE_STACK1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xrelease_nb RELEASE_STACK1 DONE_NONE RELEASE_STACK2 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xrelease_nc RELEASE_STACK2 BLD_HIGH RELEASE_STACK3 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54

@@ -160,3 +160,13 @@ tt (write and read 0x0000 and 0xFFFF at row 15, then 0x5555 at row 0), schematic
   of the VDDP ramp with RDONE high (1.75 V) for longer than the dummy bitlines took to restore, so READY rose
   with RDONE still high and the held REQ set ACK.
 - Fix: READY also waits for RDONE and WDONE to be low (the sequencer's NOR of the two in its set stack).
+
+## Write acknowledged at once after a power-down pulse at ss_cold
+
+- Seen: with the READY fix, the startup bench at ss_cold still acknowledged the write that follows the
+  power-down pulse 0.40 ns after REQ, before 8 cells had flipped. tt and sf_cold gave 0 errors.
+- Cause: the write-done line sags with VDDP in power-down and is restored through a 0.42 um device. The drawn
+  line carries 17.2 fF of wire against the 6.4 fF estimated, so at ss_cold it was still low when the write
+  began, and WDONE rose with WE.
+- Fix: the sequencer's NOR of RDONE and WDONE also takes DET, so neither ACK's release nor READY lets the
+  next access start before the write-done line is restored.
