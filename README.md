@@ -134,7 +134,10 @@ state of the same circuit read 0x0000 with 6.95 pJ and in 1.98 ns at tt (pattern
 The CI run's startup bench found the macro acknowledging a read held through power-down release at once, at
 tt with 27 wrong bits (doc/failures.md). READY now also waits for RDONE and WDONE to be low. The startup bench at tt then gave 0 errors (`signoff sim
 signoff/seltide.toml startup --corner tt`, extracted core). In the same CI run ss_cold and sf_cold acknowledged
-their first read early too (12 errors each), from the same cause. With that fix sf_cold gave 0 errors, and
+their first read early too (12 errors each), from the same cause. With that fix tt and sf_cold give 0 errors, but
+ss_cold still acknowledges the write after the power-down pulse before 8 cells flip (`signoff sim
+signoff/seltide.toml startup --corner ss_cold`, extracted core), so the startup row is missed at ss_cold.
+Making ACK's release and READY also wait for the write-done line gave 20 errors and was taken back. With that fix sf_cold gave 0 errors, and
 ss_cold still acknowledged the write after the power-down pulse early (8 errors), because the drawn
 write-done line was not yet restored. ACK's release and READY now also wait for DET low
 (doc/failures.md). That last change was made at the end of the session and its startup run at ss_cold had

@@ -170,3 +170,11 @@ tt (write and read 0x0000 and 0xFFFF at row 15, then 0x5555 at row 0), schematic
   began, and WDONE rose with WE.
 - Fix: the sequencer's NOR of RDONE and WDONE also takes DET, so neither ACK's release nor READY lets the
   next access start before the write-done line is restored.
+
+## Write acknowledged early after a power-down pulse at ss_cold (open)
+
+- Seen: with READY waiting for the completion tree, the startup bench at ss_cold still acknowledges the write
+  that follows the power-down pulse 0.40 ns after REQ, before 8 cells have flipped. tt and sf_cold give 0.
+- First suspect: the drawn write-done line (17.2 fF of wire against 6.4 fF estimated) is not yet restored
+  when the write begins. Holding ACK's release and READY until DET was low gave 20 errors instead of 8, so
+  it was taken back. Not fixed yet.
