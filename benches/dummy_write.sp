@@ -36,7 +36,7 @@ xdrive_select select_ramp 0 0 vdrive vdrive select sky130_fd_sc_hd__buf_2
 xhold_rdone vdd 0 0 vdd vdd rdone sky130_fd_sc_hd__inv_1
 
 * SEQUENCER
-xsequencer req rw pd rdone det bld blbd pcb rst wlen we rden wdone ackb vdd 0 sequencer
+xsequencer req rw pd rdone det bld blbd pcb rst wlen we rdenb wdone ackb vdd 0 sequencer
 
 * ROW 15 DRIVER
 * The last two stages of a row driver, with select and enable as the NAND inputs.
@@ -50,7 +50,7 @@ xdrive_n wl15 wlb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=
 * DUMMY COLUMN
 * Rows 0 to 14 are tied low, where their drivers would hold them.
 xdummy 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
-+ bld blbd pcb rst we rden sae isob off det done vddp vdda 0 dummy_column
++ bld blbd pcb rst we rdenb sae isob off det done vddp vdda 0 dummy_column
 
 * LOADS
 * Word line wire to the far cell and the column loads of the sixteen data columns. The dummy bitlines

@@ -53,7 +53,7 @@ xperiphery_header pd_in vdd vddp power_switch
 xsense_header pd_in vdds vddsp power_switch
 
 * SEQUENCER
-xsequencer req_in rw_in pd_in rdone det bld blbd pcb rst wlen we rden wdone ackb vdd 0 sequencer
+xsequencer req_in rw_in pd_in rdone det bld blbd pcb rst wlen we rdenb wdone ackb vdd 0 sequencer
 
 * ROW DECODER
 * Row 0 is selected by the low lines L0 and H0. The other predecoder lines stay high, so their rows
@@ -83,7 +83,7 @@ xcolumn pcb we sae isob d0_in bl blb t f vddp vddsp 0 column
 
 * DUMMY COLUMN
 xdummy wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bld blbd pcb rst we rden sae isob off det done vddp vdda 0 dummy_column
++ bld blbd pcb rst we rdenb sae isob off det done vddp vdda 0 dummy_column
 
 * COMPLETION
 * Every column input takes the one data column's rails, so RDONE rises when that column is done.

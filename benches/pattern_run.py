@@ -1,8 +1,11 @@
 """Pattern bench as four ngspice runs, each pass in two halves of rows, judged together by pattern_measure."""
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +18,13 @@ HIGH = tuple(range(8, 16))
 PROCESSES = (("checkerboard_low", "checkerboard", LOW), ("checkerboard_high", "checkerboard", HIGH),
              ("inverse_low", "inverse", LOW), ("inverse_high", "inverse", HIGH))
 CELL_SAVED = re.compile(r"v\(xdut\.xarray\.xcell_(\d+)_\d+\.q\)", re.IGNORECASE)
+# MEMORY SLOTS
+# A run of the whole macro holds about 2.6 GB, mostly per-device copies of the kit's models. The pattern
+# runs of every corner share these slots on the machine, so that sign-off can run other benches beside them
+# within its memory.
+SLOTS = 5
+SLOT_FOLDER = Path(tempfile.gettempdir()) / "seltide-pattern-slots"
+POLL_SECONDS = 1.0
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -87,20 +97,53 @@ def check(folder, process):
     return raw
 
 
-def wait(runs):
-    """Waits for every run, and gives each its exit code, CPU seconds and peak memory in bytes."""
-    usages = {}
-    for name, process in runs.items():
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        usages[name] = (usage.ru_utime + usage.ru_stime, usage.ru_maxrss * 1024)
-        print(f"{name} run: {usages[name][0]:.0f} s of CPU, {usages[name][1] / 1e9:.2f} GB at most",
-              file=sys.stderr)
-    return usages
+def take_slot(folder=SLOT_FOLDER, slots=SLOTS):
+    """An open slot file under an exclusive lock, or None while every slot is taken. The lock goes with the file."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in range(slots):
+        handle = open(folder / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            handle.close()
+    return None
+
+
+def run_all(run_folder, decks):
+    """Runs every deck as a slot comes free, and gives each run's process with its exit code."""
+    pending = list(decks.items())
+    running = {}
+    finished = {}
+    try:
+        while pending or running:
+            while pending:
+                slot = take_slot()
+                if slot is None:
+                    break
+                name, deck = pending.pop(0)
+                running[name] = (start(run_folder / name, name, deck), slot)
+            for name, (process, slot) in list(running.items()):
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if not pid:
+                    continue
+                process.returncode = os.waitstatus_to_exitcode(status)
+                slot.close()
+                del running[name]
+                finished[name] = process
+                print(f"{name} run: {usage.ru_utime + usage.ru_stime:.0f} s of CPU, "
+                      f"{usage.ru_maxrss * 1024 / 1e9:.2f} GB at most", file=sys.stderr)
+            if pending or running:
+                time.sleep(POLL_SECONDS)
+    finally:
+        for process, slot in running.values():
+            process.kill()
+            process.wait()
+            slot.close()
+    return {name: finished[name] for name in decks}
 
 
 def main():
-    runs = {}
     try:
         run_folder = Path(environment("SIGNOFF_DIR"))
         vdd = float(environment("SIGNOFF_VDD"))
@@ -109,9 +152,7 @@ def main():
         netlist = environment("SIGNOFF_NETLIST")
         decks = {name: pass_deck(template, pattern, rows, header, netlist)
                  for name, pattern, rows in PROCESSES}
-        for name, deck in decks.items():
-            runs[name] = start(run_folder / name, name, deck)
-        wait(runs)
+        runs = run_all(run_folder, decks)
         raws = {name: check(run_folder / name, process) for name, process in runs.items()}
         results = {}
         for name, raw in raws.items():
@@ -124,10 +165,6 @@ def main():
         if costly:
             print(f"run {max(costly)[1]} holds the costliest read", file=sys.stderr)
     except (RunError, pattern_measure.RawError, OSError, ValueError) as error:
-        for process in runs.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
         print(f"pattern_run: error: {error}", file=sys.stderr)
         return 1
     for name, reason in unmeasured.items():

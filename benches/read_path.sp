@@ -35,7 +35,7 @@ xdrive_select select_ramp 0 0 vdrive vdrive select sky130_fd_sc_hd__buf_2
 xhold_rdone vdd 0 0 vdd vdd rdone sky130_fd_sc_hd__inv_1
 
 * SEQUENCER
-xsequencer req rw pd rdone det bld blbd pcb rst wlen we rden wdone ackb vdd 0 sequencer
+xsequencer req rw pd rdone det bld blbd pcb rst wlen we rdenb wdone ackb vdd 0 sequencer
 
 * ROW DECODER
 * Row 0 is selected by the low lines L0 and H0, and OFF ends it.
@@ -63,7 +63,7 @@ xcolumn pcb we sae isob 0 bl blb t f vdd vdds 0 column
 
 * DUMMY COLUMN
 xdummy wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bld blbd pcb rst we rden sae isob off det done vdd vdda 0 dummy_column
++ bld blbd pcb rst we rdenb sae isob off det done vdd vdda 0 dummy_column
 
 * WIRE LOADS
 * As in the macro. Each word line also carries the access gates of the 15 absent data cells, about

@@ -16,7 +16,7 @@ Xflip_sense DONE QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0
 .ends
 
 .subckt dummy_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BLD BLBD PCB RST WE RDEN SAE ISOB OFF DET DONE VDD VDDA VSS
++ BLD BLBD PCB RST WE RDENB SAE ISOB OFF DET DONE VDD VDDA VSS
 * DUMMY CELLS
 Xcell0 WL0 BLD BLBD RST DONE VDDA VSS dummy_cell
 Xcell1 WL1 BLD BLBD RST DONE VDDA VSS dummy_cell
@@ -44,10 +44,9 @@ Xwrite WE VSS BLD BLBD VDD VSS write_driver
 
 * READ TRIGGER
 * TRIGGER = NOR(BLBD, RDENB), held once set. An lvt PMOS against a long NMOS puts the BLBD threshold near
-* 1.2 V at tt. The hold pair keeps TRIGGER high until RDEN falls, because BLBD floats once the word line
-* is off and leaks back past the threshold at fs_hot and ff_hot while REQ is held.
-Xenable_invert_p RDENB RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-Xenable_invert_n RDENB RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* 1.2 V at tt. The hold pair keeps TRIGGER high until RDENB rises, because BLBD floats once the word line
+* is off and leaks back past the threshold at fs_hot and ff_hot while REQ is held. RDENB comes from the
+* sequencer on the always-on supply and clears the trigger whatever VDDP does.
 Xtrigger_p_enable TRIGGER_STACK RDENB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 Xtrigger_p_bitline TRIGGER BLBD TRIGGER_STACK VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
 Xtrigger_p_hold TRIGGER TRIGGERB TRIGGER_STACK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38

@@ -14,7 +14,7 @@ Xperiphery_header PD_IN VDD VDDP power_switch
 Xsense_header PD_IN VDDS VDDSP power_switch
 
 * SEQUENCER
-Xsequencer REQ_IN RW_IN PD_IN RDONE DET BLD BLBD PCB RST WLEN WE RDEN WDONE ACKB VDD VSS sequencer
+Xsequencer REQ_IN RW_IN PD_IN RDONE DET BLD BLBD PCB RST WLEN WE RDENB WDONE ACKB VDD VSS sequencer
 
 * ROW SELECTION
 Xpredecode_low A0_IN A1_IN L0 L1 L2 L3 VDDP VSS predecoder
@@ -27,7 +27,7 @@ Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDDA VSS array
 Xdummy WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BLD BLBD PCB RST WE RDEN SAE ISOB OFF DET DONE VDDP VDDA VSS dummy_column
++ BLD BLBD PCB RST WE RDENB SAE ISOB OFF DET DONE VDDP VDDA VSS dummy_column
 
 * COLUMNS
 Xcolumn0 PCB WE SAE ISOB D0_IN BL0 BLB0 T0 F0 VDDP VDDSP VSS column

@@ -1,6 +1,6 @@
 * sequencer
 * Four-phase control on the always-on supply. Each state gate is a generalized C-element with a keeper.
-.subckt sequencer REQ RW PD RDONE DET BLD BLBD PCB RST WLEN WE RDEN WDONE ACKB VDD VSS
+.subckt sequencer REQ RW PD RDONE DET BLD BLBD PCB RST WLEN WE RDENB WDONE ACKB VDD VSS
 * POWER-DOWN COMPLEMENT
 Xpd_invert_p PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 Xpd_invert_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
@@ -69,12 +69,13 @@ Xwlen_out_n WLEN WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=
 * Both follow WLEN, so SAE and WDONE cannot release WLOFF while a word line is still enabled.
 Xrw_invert_p RWB RW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 Xrw_invert_n RWB RW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* RDENB goes to the dummy column's trigger as it is. It comes from this always-on supply, so it holds the
+* trigger clear while VDDP sags in power-down and while it ramps back. A trigger left set by a read cut
+* short by power-down once raised SAE with the ramp and left RDONE high for the next access.
 Xrden_nand_pa RDENB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xrden_nand_pb RDENB RW VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xrden_nand_na RDENB WLEN RDEN_STACK VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xrden_nand_nb RDEN_STACK RW VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xrden_out_p RDEN RDENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xrden_out_n RDEN RDENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
+Xrden_nand_na RDENB WLEN RDEN_STACK VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+Xrden_nand_nb RDEN_STACK RW VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 Xwe_nand_pa WEB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xwe_nand_pb WEB RWB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xwe_nand_na WEB WLEN WE_STACK VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
@@ -101,14 +102,10 @@ Xack_set_req ACK_STACK REQI VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54
 * ACKB rises when REQI, RDONE and WDONE are low and both dummy bitlines are restored, through one device
 * driven by a static NAND4. A stack of those conditions on ACKB itself shared the charge of its inner nodes
 * with ACKB and lifted it before the conditions were met.
-* DONE_NONE = NOR(RDONE, WDONE, DET). DET keeps it low until the write-done line is restored, after a write
-* and after power-down, so neither ACK's release nor READY lets the next write start on a low line.
 Xnone_pa NONE_STACK RDONE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xnone_pb NONE_STACK_LOW WDONE NONE_STACK VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xnone_pc DONE_NONE DET NONE_STACK_LOW VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+Xnone_pb DONE_NONE WDONE NONE_STACK VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xnone_na DONE_NONE RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 Xnone_nb DONE_NONE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-Xnone_nc DONE_NONE DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 Xrelease_na RELEASEB REQIB RELEASE_STACK1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xrelease_nb RELEASE_STACK1 DONE_NONE RELEASE_STACK2 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xrelease_nc RELEASE_STACK2 BLD_HIGH RELEASE_STACK3 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54

@@ -8,7 +8,7 @@ in the README's results table.
 
 The first cut replaced the plan's write completion. The quiet-bitline detector of R1 and R2 was built and
 took 4.7 ns from REQ to WDONE at ss_cold in the dummy_write bench, so we took the plan's fallback: each
-dummy cell has a flip-sense NMOS on a write-done line that is precharged between accesses (doc/failures.md).
+dummy cell has a flip-sense NMOS on a write-done line that is precharged between accesses (Design failures).
 Cases R1, R2, D2 and D3 are answered by that change.
 
 .. list-table::
@@ -58,7 +58,7 @@ Cases R1, R2, D2 and D3 are answered by that change.
      - serious
      - Word-line-off now comes straight from the trigger (A2). The bitlines still fall at about 5.6 V per
        ns and reach 0 V before the word line is off, and the read energy row is pending after three
-       recorded attempts (A3, doc/failures.md).
+       recorded attempts (A3, Design failures).
      - pattern ``read_energy_pj`` at tt with the array, sense amplifiers and io on their own sources,
        and ``bitline_min_v``.
    * - R6
@@ -93,8 +93,8 @@ Cases R1, R2, D2 and D3 are answered by that change.
      - No locked corner is ss at 125 C.
      - minor
      - Crossings run once outside CI before the corners close.
-     - doc/corners.md for the block benches. The whole-macro pattern bench at the crossings is not run
-       yet and is listed as pending.
+     - Corner crossings, with the block benches at five crossings and the whole-macro pattern and startup
+       benches at four.
    * - R11
      - A dummy bitline without the data column loads discharges faster than a data bitline.
      - minor
@@ -141,7 +141,7 @@ Cases R1, R2, D2 and D3 are answered by that change.
      - serious
      - Both are added to the crossings of the block benches run outside CI. The write detector that the case
        is about was replaced by the write-done line.
-     - doc/corners.md for the block benches. The pattern bench at these crossings is listed as pending.
+     - Corner crossings, block benches and the whole-macro pattern and startup benches at both.
 
 Review of the first cut
 -----------------------
@@ -183,7 +183,7 @@ clone with the drawn core extracted.
    * - A3
      - Most of the read energy is periphery, and read time had 2 ns of slack at ss_cold.
      - serious
-     - Three recorded attempts sized the periphery for energy (doc/failures.md). The short run's 0x0000 read
+     - Three recorded attempts sized the periphery for energy (Design failures). The short run's 0x0000 read
        went from 9.44 pJ to 7.15 pJ with read REQ to ACK near 2.0 ns at tt and 2.97 ns at ss_cold. The
        bitline wire estimate then rose to what the drawn dummy column extracts, and the held-write fix
        (A5) added the rail thresholds' gating, and the drawn amplifier, 24 um wide and not yet folded to a
@@ -195,8 +195,9 @@ clone with the drawn core extracted.
      - REQ held high after a read: BLBD floats, leaks back past the trigger at fs_hot and ff_hot, SAE falls
        and the row reopens.
      - serious
-     - The trigger is a set latch, held by a PMOS and a series NMOS on TRIGGERB until RDEN falls, so SAE,
-       ISOB and OFF stay set for as long as REQ is held.
+     - The trigger is a set latch, held by a PMOS and a series NMOS on TRIGGERB until RDENB rises, so SAE,
+       ISOB and OFF stay set for as long as REQ is held. RDENB comes from the sequencer on the always-on
+       supply, so a read cut short by power-down also clears the trigger.
      - hold bench, REQ held 50 us after ACK, rows ``review_held_read_q_valid``,
        ``review_held_read_no_reopen`` and ``review_held_read_sense_held`` at every corner, all 0 at tt,
        ss_cold, fs_hot and ff_hot.
@@ -214,7 +215,7 @@ clone with the drawn core extracted.
      - minor
      - The README says which benches ran where. The pattern bench is run at four crossings by
        ``make corners``.
-     - doc/corners.md.
+     - Corner crossings.
    * - A7
      - RDONE went 0.12 to 0.24 V past its rails, and VDDP drooped 13 % at ff, 125 C, 1.62 V.
      - minor
@@ -250,8 +251,8 @@ clone with the drawn core extracted.
      - The trigger's set threshold lies above the sequencer's BLBD-restored threshold (1.16 against 0.97 V
        at tt, 1.42 against 1.26 V at ff_hot), so ACK can fall with BLBD under the trigger point.
      - observation
-     - None. The next read's RDEN comes at least 1 ns later (the master's answer, the 0.5 ns set-up of RW
-       and 0.41 ns from REQ to RDEN), while BLBD covers that gap in under 30 ps with precharge on.
+     - None. The next read's RDENB falls at least 1 ns later (the master's answer, the 0.5 ns set-up of RW,
+       then REQ through READY, PCB and WLEN), while BLBD covers that gap in under 30 ps with precharge on.
      - pattern with the 0.2 ns master at every corner.
    * - V4
      - BLBD does not lead the data bitline (29 ps behind BLB at 1.2 V at ff_hot).

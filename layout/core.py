@@ -35,8 +35,6 @@ SIZES = {
     "write_invert_data_p": (0.84, 0.15),
     "write_invert_data_n": (0.42, 0.15),
     "write_pull_down": (2.0, 0.15),       # data and enable devices of both sides
-    "enable_invert_p": (0.42, 0.15),
-    "enable_invert_n": (0.42, 0.15),
     "trigger_p_enable": (2.0, 0.15),
     "trigger_p_bitline": (2.0, 0.35),     # lvt
     "trigger_p_hold": (0.42, 0.15),
@@ -680,7 +678,7 @@ def dummy_column():
                                   width_of("trigger_p_bitline"), width_of("off_p"),
                                   width_of("sae_p") / 2, width_of("isolate_p_trigger") / 2))
     tracks = {}
-    order = ["DONE", "RDEN", "DB", "WE", "TRIGGER", "RDENB", "WEB", "OFF", "SAE", "ISOB", "DET",
+    order = ["DONE", "DB", "WE", "TRIGGER", "RDENB", "WEB", "OFF", "SAE", "ISOB", "DET",
              "BLD", "BLBD", "TB", "TS", "PCB"]
     for index, net in enumerate(reversed(order)):
         tracks[net] = snap(y_p - 0.84 - 0.4 * index)
@@ -726,9 +724,6 @@ def dummy_column():
     done_p = p_device("done_sense_p", x, [length_of("done_sense_p")], ["bottom"])
     done_n = n_device("done_sense_n", x, [length_of("done_sense_n")], ["top"])
     x = done_p["box"][2] + 0.4
-    enable_p = p_device("enable_invert_p", x, [length_of("enable_invert_p")], ["bottom"])
-    enable_n = n_device("enable_invert_n", x, [length_of("enable_invert_n")], ["top"])
-    x = enable_p["box"][2] + 0.4
     trigger_enable_p = p_device("trigger_p_enable", x, [length_of("trigger_p_enable")], ["bottom"])
     trigger_enable_n = n_device("trigger_n_enable", x, [length_of("trigger_n_enable")], ["top"])
     x = trigger_enable_p["box"][2] + 0.6
@@ -775,13 +770,13 @@ def dummy_column():
         vwire(cell, M1, point[0], point[1], y_vss)
 
     up(precharge["nodes"][1])
-    for device in (write_invert_p, done_precharge, done_p, enable_p, trigger_enable_p, trigger_invert_p, off_p,
+    for device in (write_invert_p, done_precharge, done_p, trigger_enable_p, trigger_invert_p, off_p,
                    write_enable_p, isolate_write_p):
         up(device["nodes"][1])
     up(sae_p["nodes"][1])
     up(isolate_p["nodes"][1])
     down(write["nodes"][2])
-    for device in (write_invert_n, done_n, enable_n, trigger_enable_n, trigger_invert_n, off_n, write_enable_n):
+    for device in (write_invert_n, done_n, trigger_enable_n, trigger_invert_n, off_n, write_enable_n):
         down(device["nodes"][1])
     down(trigger_n["nodes"][2])
     down(sae_n["nodes"][1])
@@ -819,9 +814,7 @@ def dummy_column():
     join("DONE", [done_precharge["nodes"][0], done_p["gates"][0], done_n["gates"][0]], column["DONE"])
     join("DET", [done_p["nodes"][0], done_n["nodes"][0]])
     # read trigger
-    join("RDEN", [enable_p["gates"][0], enable_n["gates"][0]])
-    join("RDENB", [enable_p["nodes"][0], enable_n["nodes"][0], trigger_enable_p["gates"][0],
-                  trigger_enable_n["gates"][0]])
+    join("RDENB", [trigger_enable_p["gates"][0], trigger_enable_n["gates"][0]])
     join("TS", [trigger_enable_p["nodes"][0], trigger_bitline_p["nodes"][1], trigger_hold_p["nodes"][1]])
     join("TRIGGER", [trigger_enable_n["nodes"][0], trigger_bitline_p["nodes"][0], trigger_hold_p["nodes"][0],
                   trigger_n["nodes"][0], trigger_invert_p["gates"][0], trigger_invert_n["gates"][0]])
@@ -837,7 +830,7 @@ def dummy_column():
                   isolate_write_p["nodes"][0]])
 
     # PORTS
-    for net in ("PCB", "WE", "RDEN", "SAE", "ISOB", "OFF", "DET"):
+    for net in ("PCB", "WE", "RDENB", "SAE", "ISOB", "OFF", "DET"):
         label(cell, M1, net, spans[net][0], tracks[net])
     y_label = 16 * height - 1.0
     for net in ("BLD", "BLBD", "DONE", "RST", "VDDA"):

@@ -13,6 +13,7 @@ OUT = "build/crossings"
 LOCKED = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 CROSSINGS = ["ss_hot", "ff_cold", "sf_hot", "fs_cold", "ff_hot_low"]
 PATTERN_CROSSINGS = ["ss_hot", "ff_cold", "fs_cold", "ff_hot_low"]
+STARTUP_CROSSINGS = PATTERN_CROSSINGS
 # Whole-macro figures, each with its column heading and digits.
 PATTERN_FIGURES = [
     ("read_ack_ns", "Read REQ to ACK (ns)", 2),
@@ -26,7 +27,7 @@ PATTERN_FIGURES = [
 ]
 SAMPLES = 50
 CORES = 2
-RUNS_AT_ONCE = 2
+RUNS_AT_ONCE = 3
 # The read SNM row is specified at 1.62 V at every corner.
 SNM_VDD = 1.62
 
@@ -38,10 +39,12 @@ RUNS = [
     ("read_snm", CROSSINGS, ["--samples", str(SAMPLES), "--at", f"vdd={SNM_VDD:g}"], ("row", "read_snm")),
     ("sense_offset", CROSSINGS, ["--samples", str(SAMPLES)], ("row", "sense_offset_sigma")),
     ("thresholds", LOCKED + CROSSINGS, [], ("figures", ["trigger_threshold_v", "done_threshold_v"])),
+    ("startup", STARTUP_CROSSINGS, [], ("row", "startup")),
 ]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ROW_LINE = re.compile(rf"^row (\w+), ([^:]+): ({NUMBER}) (\S+) \(([^)]*)\) at (.+)$")
+# A count such as the startup bench's errors has no unit.
+ROW_LINE = re.compile(rf"^row (\w+), ([^:]+): ({NUMBER})(?: (\S+))? \(([^)]*)\) at (.+)$")
 
 
 def parse_row(output, row):
@@ -50,7 +53,7 @@ def parse_row(output, row):
     for line in output.splitlines():
         match = ROW_LINE.match(line.strip())
         if match and match.group(1) == row:
-            found.append({"value": float(match.group(3)), "unit": match.group(4),
+            found.append({"value": float(match.group(3)), "unit": match.group(4) or "",
                           "limit": match.group(5), "status": match.group(2)})
         elif line.startswith(f"row {row},"):
             raise ValueError(f"unparsed row line: {line.strip()}")
@@ -85,7 +88,12 @@ def simulate(bench, corner, extra):
     output = result.stdout + result.stderr
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "sim.log").write_text(" ".join(command) + "\n" + output)
-    if result.returncode != 0:
+    # signoff sim exits with 1 when a row is missed, as read_energy is at every corner. Such a run is kept
+    # when it ran to its end, and the figures asked for are still parsed from it.
+    finished = any(line.startswith("Not a sign-off.") for line in output.splitlines())
+    missed = any((match := ROW_LINE.match(line.strip())) and match.group(2).startswith("missed")
+                 for line in output.splitlines())
+    if result.returncode != 0 and not (result.returncode == 1 and finished and missed):
         raise RuntimeError(f"{' '.join(command)} failed ({result.returncode}):\n{output[-2000:]}")
     return output
 
@@ -106,7 +114,7 @@ def judge(bench, corner, extra, kind, what):
 
 
 def measure():
-    """Every run, RUNS_AT_ONCE at a time. Two pattern runs are eight processes of 2.6 GB."""
+    """Every run, RUNS_AT_ONCE at a time. The pattern runs share the five slots of benches/pattern_run.py."""
     jobs = [(bench, corner, extra, kind, what)
             for bench, bench_corners, extra, (kind, what) in RUNS for corner in bench_corners]
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
@@ -145,12 +153,24 @@ def pattern_table(results, all_corners):
     return "\n".join(lines)
 
 
+def startup_table(results, all_corners):
+    lines = ["| Corner | Process | VDD (V) | Temperature (C) | Start-up errors |", "|---|---|---|---|---|"]
+    for name in STARTUP_CROSSINGS:
+        corner = all_corners[name]
+        row = results[("startup", name)]
+        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} "
+                     f"| {row['value']:.0f} ({row['status']}) |")
+    return "\n".join(lines)
+
+
 def main():
     results = measure()
     all_corners = corners()
     print(table(results, all_corners))
     print()
     print(pattern_table(results, all_corners))
+    print()
+    print(startup_table(results, all_corners))
     return 0
 
 

@@ -153,3 +153,64 @@ def test_pattern_table_row_per_crossing():
 def test_pattern_table_without_a_crossing_fails():
     with pytest.raises(KeyError):
         crossings.pattern_table({}, crossings.corners())
+
+
+def test_startup_runs_at_the_pattern_crossings():
+    runs = {bench: (bench_corners, kind) for bench, bench_corners, _, (kind, _) in crossings.RUNS}
+    assert runs["startup"] == (["ss_hot", "ff_cold", "fs_cold", "ff_hot_low"], "row")
+    configuration = crossings.tomllib.loads((crossings.ROOT / crossings.CONFIGURATION).read_text())
+    bench = next(bench for bench in configuration["bench"] if bench["name"] == "startup")
+    assert bench["deck"] == "benches/startup.sp"
+
+
+def test_startup_table_row_per_crossing():
+    results = {("startup", name): {"value": float(index), "unit": "", "limit": "at most 0",
+                                   "status": "met" if index == 0 else "missed"}
+               for index, name in enumerate(crossings.STARTUP_CROSSINGS)}
+    lines = crossings.startup_table(results, crossings.corners()).splitlines()
+    assert len(lines) == 2 + 4
+    assert lines[2] == "| ss_hot | ss | 1.62 | 125 | 0 (met) |"
+    assert lines[-1] == "| ff_hot_low | ff | 1.62 | 125 | 3 (missed) |"
+
+
+def test_startup_table_without_a_crossing_fails():
+    with pytest.raises(KeyError):
+        crossings.startup_table({}, crossings.corners())
+
+
+def test_missed_row_of_a_finished_run_is_kept(monkeypatch, tmp_path):
+    text = ("pattern ss_hot: bit_errors=0, read_ack_ns=3.9\n"
+            "row read_energy, missed on the schematic: 8.36 pJ (at most 5) at ss_hot\n"
+            "Not a sign-off. Schematic of bitcell; runs in build\n")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings.subprocess, "run",
+                        lambda command, **options: subprocess.CompletedProcess(command, 1, text, ""))
+    assert crossings.simulate("pattern", "ss_hot", []) == text
+
+
+def test_unfinished_run_with_a_missed_row_fails(monkeypatch, tmp_path):
+    text = "row read_energy, missed on the schematic: 8.36 pJ (at most 5) at ss_hot\n"
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings.subprocess, "run",
+                        lambda command, **options: subprocess.CompletedProcess(command, 1, text, ""))
+    with pytest.raises(RuntimeError, match="failed"):
+        crossings.simulate("pattern", "ss_hot", [])
+
+
+def test_finished_run_with_another_exit_fails(monkeypatch, tmp_path):
+    text = ("row read_energy, missed on the schematic: 8.36 pJ (at most 5) at ss_hot\n"
+            "Not a sign-off. Schematic of bitcell; runs in build\n")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings.subprocess, "run",
+                        lambda command, **options: subprocess.CompletedProcess(command, 2, text, ""))
+    with pytest.raises(RuntimeError, match="failed"):
+        crossings.simulate("pattern", "ss_hot", [])
+
+
+def test_row_without_a_unit():
+    output = ("row startup, met on the schematic: 0 (at most 0) at ss_hot\n"
+              "row read_snm, met on the schematic: 345.1 mV (at least 100) at ss_hot\n")
+    row = crossings.parse_row(output, "startup")
+    assert (row["value"], row["unit"], row["limit"], row["status"]) == (0.0, "", "at most 0",
+                                                                         "met on the schematic")
+    assert crossings.parse_row(output, "read_snm")["unit"] == "mV"

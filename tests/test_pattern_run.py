@@ -254,3 +254,16 @@ def test_main_fails_on_a_garbled_raw(stand_in, monkeypatch, capsys):
     assert pattern_run.main() == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "truncated" in captured.err
+
+
+def test_slots_run_out_and_come_back(tmp_path):
+    first = pattern_run.take_slot(tmp_path, 2)
+    second = pattern_run.take_slot(tmp_path, 2)
+    assert first is not None and second is not None
+    assert pattern_run.take_slot(tmp_path, 2) is None
+    first.close()
+    third = pattern_run.take_slot(tmp_path, 2)
+    assert third is not None
+    assert pattern_run.take_slot(tmp_path, 2) is None
+    second.close()
+    third.close()

@@ -20,7 +20,7 @@ the kit's 1.8 V devices, and the dummy column and the sense amplifier are also d
   v   v    v      |
  sequencer --WLEN--> row_decoder, WLOFFB -----> array 16 x 16 bitcells | dummy_column (16 x 8T), drawn
  (C-gates, READY)        ^                        BL/BLB x 16           | BLD BLBD DONE
-  ^  PCB RST WE RDEN     |                              |               |
+  ^  PCB RST WE RDENB    |                              |               |
   |                      +--------- OFF ----------------|---- dummy precharge, write driver,
   |                       column x 16: precharge,  write_driver,        read trigger latch, SAE and
   |                       sense_amp (drawn), rails T/F                  ISOB drivers, write-done line
@@ -56,8 +56,9 @@ sense enable and word-line-off set, and Q stays valid.
   a write driver, the trigger and the sequencer's restore sense, and no sense amplifier, so it falls with
   the data bitlines.
 - The trigger is a latch of an lvt PMOS on BLBD against a long NMOS, set near 1.2 V at tt and held by its
-  own output until RDEN falls. Its output drives SAE, ISOB (the amplifiers' isolation, also high through a
-  write) and OFF, which ends the word line through WLOFFB without waiting for SAE.
+  own output until RDENB rises. RDENB comes from the sequencer on the always-on supply, so the trigger
+  clears even while VDDP sags in power-down. Its output drives SAE, ISOB (the amplifiers' isolation, also
+  high through a write) and OFF, which ends the word line through WLOFFB without waiting for SAE.
 - Each amplifier is a cross-coupled latch of 0.5 um2 NMOS pairs. Its rail thresholds are NOR gates of a
   latch node and a local SAEB, so both rails sit in the spacer while SAE is low, and each rail NAND also
   takes the other rail.
@@ -148,12 +149,11 @@ their figures above come from the named `signoff sim` runs on the schematic.
 
 ## Corners and crossings
 
-Outside CI we ran the whole-macro pattern bench with the extracted core at two crossings, ss at 125 C
-and 1.62 V, and ff at 125 C and 1.62 V. Every row holds there (read REQ to ACK 3.92 ns and 2.77 ns, VDDP
-within 4.16 % at the second). The pattern bench has not run at the fs -40 C and ff -40 C crossings yet. The
-block benches at the crossings (read SNM, sense offset, trigger thresholds) are from the first cut, before
-the sense amplifier and the trigger changed, and only the read SNM's bitcell is unchanged. doc/corners.md
-gives the tables, and signoff/pending lists what is missing.
+Outside CI we ran the whole-macro pattern and startup benches with the extracted core at four crossings
+(ss at 125 C and 1.62 V, ff at -40 C and 1.98 V, fs at -40 C and 1.62 V, ff at 125 C and 1.62 V), and the
+read SNM, sense offset and trigger threshold benches at all five crossings. Every row holds there. The
+closest are the periphery supply droop at ff, -40 C, 1.98 V (4.60 % against 5 %) and the largest offset
+sigma, 10.6 mV at ss, 125 C. Corner crossings gives the tables and says how each run was made.
 
 ## Run time
 

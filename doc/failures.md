@@ -163,18 +163,17 @@ tt (write and read 0x0000 and 0xFFFF at row 15, then 0x5555 at row 0), schematic
 
 ## Write acknowledged at once after a power-down pulse at ss_cold
 
-- Seen: with the READY fix, the startup bench at ss_cold still acknowledged the write that follows the
-  power-down pulse 0.40 ns after REQ, before 8 cells had flipped. tt and sf_cold gave 0 errors.
-- Cause: the write-done line sags with VDDP in power-down and is restored through a 0.42 um device. The drawn
-  line carries 17.2 fF of wire against the 6.4 fF estimated, so at ss_cold it was still low when the write
-  began, and WDONE rose with WE.
-- Fix: the sequencer's NOR of RDONE and WDONE also takes DET, so neither ACK's release nor READY lets the
-  next access start before the write-done line is restored.
-
-## Write acknowledged early after a power-down pulse at ss_cold (open)
-
-- Seen: with READY waiting for the completion tree, the startup bench at ss_cold still acknowledges the write
-  that follows the power-down pulse 0.40 ns after REQ, before 8 cells have flipped. tt and sf_cold give 0.
-- First suspect: the drawn write-done line (17.2 fF of wire against 6.4 fF estimated) is not yet restored
-  when the write begins. Holding ACK's release and READY until DET was low gave 20 errors instead of 8, so
-  it was taken back. Not fixed yet.
+- Seen: with the READY fix, the startup bench at ss_cold acknowledged the write that follows the power-down
+  pulse 0.40 ns after REQ, before 8 cells had flipped. tt and sf_cold gave 0 errors.
+- First suspect, wrong: the drawn write-done line not yet restored when the write began. Making ACK's release
+  and READY also wait for DET gave 20 errors instead of 8 and was taken back.
+- Cause, found from the trigger, rail and completion nodes of the same run: the pulse comes while a read is
+  under way. RDEN fell with VDDP near 1.1 V, and the dummy column's own RDENB inverter, on VDDP, rose only to
+  0.3 to 0.7 V at -40 C. The read trigger stayed set, SAE stayed at VDDP, and the amplifiers resolved rails
+  in power-down. In the VDDP ramp those stale rails brought RDONE up just after READY had started to rise,
+  and the first-level C-elements took about 1.5 ns to bring it down again once SAE fell. The repeated read
+  was acknowledged with RDONE still high, and its late sense then held RDONE high into the write.
+- Fix: the sequencer hands RDENB to the dummy column from the always-on supply, and the dummy column's
+  enable inverter is gone. The trigger now clears as RDEN falls whatever VDDP does, so no rail resolves in
+  power-down. The startup bench then gave 0 errors at ss_cold and tt (`signoff sim signoff/seltide.toml
+  startup`, extracted core).

@@ -34,22 +34,22 @@ the VSS strap alone added 7.6 fF to BLBD.
 Under the column lie the periphery rows: p devices under a VDD rail, a routing channel of M1 tracks with M2
 drops, and n devices over a VSS rail. The precharge sits under the column with its BLD contact on the
 column's BLD track, and the write driver under it. To the right follow the equalizer, the data complement,
-the write-done precharge and sense, the read enable inverter, the trigger with its hold pair, the trigger
-inverter, the word-line off driver, the SAE driver and the ISOB driver. Each inverter has its p and n
+the write-done precharge and sense, the trigger with its hold pair and its enable devices on RDENB, the
+trigger inverter, the word-line off driver, the SAE driver and the ISOB driver. Each inverter has its p and n
 devices one above the other, so their common nets share one M2 drop. The lvt bitline PMOS of the trigger
 is a separate diffusion inside its own LVTN. The SAE and ISOB PMOS are drawn as two fingers each, and the
 SAE NMOS too.
 
-The column is 29.2 um by 58.5 um. Magic extracts these wiring loads, which replace the 6.4 fF estimate of
+The column is 27.75 um by 58.12 um. Magic extracts these wiring loads, which replace the 6.4 fF estimate of
 each line in the schematic:
 
 | Net | Wiring (fF) |
 |---|---|
-| BLD | 11.1 |
-| BLBD | 15.6 |
-| DONE | 17.2 |
-| SAE (inside the column) | 4.5 |
-| ISOB (inside the column) | 3.5 |
+| BLD | 11.0 |
+| BLBD | 15.3 |
+| DONE | 17.1 |
+| SAE (inside the column) | 4.9 |
+| ISOB (inside the column) | 3.7 |
 
 Most of the load on each bitline and on DONE is the fringe of a 44 um line to the substrate, which the
 estimate of 0.15 fF per um leaves out.
