@@ -67,7 +67,8 @@ Cases R1, R2, D2 and D3 are answered by that change.
      - Measured with the first cut: well over 15 minutes for one process. The pattern bench now runs
        each pass as two processes of eight rows (four a corner), each about 9 minutes of CPU at tt and
        2.6 GB, and starts from the array's initial state without an operating point, which took a third of
-       each process. CI runs two sign-off jobs at a time to stay within the machine's memory.
+       each process. CI runs four sign-off jobs at once, and the pattern processes of all corners share
+       five memory slots, so the whole macro is held at most seven times (64.5 minutes in CI).
      - the README's results section and the CI log.
    * - R7
      - Minimum cell devices give an SNM sigma near 30 mV, and the weak corners are sf_cold and ff_hot.
@@ -168,8 +169,8 @@ clone with the drawn core extracted.
      - serious
      - Each pass first writes and reads back 0x0000 (or 0xFFFF) at row 0, which keeps every cell of row 0
        flipping once a pass. ``read_energy_pj`` is the largest over all reads, and the log names the word.
-     - pattern ``read_energy_pj`` at tt. The 0x0000 read is the costliest, 10.13 pJ with the extracted
-       core in CI (6.95 pJ on the schematic before the core was drawn).
+     - pattern ``read_energy_pj`` at tt. The 0x0000 read is the costliest, 10.09 pJ with the extracted
+       core in CI on commit c42fd0f (6.95 pJ on the schematic before the core was drawn).
    * - A2
      - BLBD carried 40 to 50 fF against 31 fF on a data bitline, and word-line-off went through the
        SAE driver, so SAE rose with the data bitlines already near 0 V.
@@ -187,7 +188,7 @@ clone with the drawn core extracted.
        went from 9.44 pJ to 7.15 pJ with read REQ to ACK near 2.0 ns at tt and 2.97 ns at ss_cold. The
        bitline wire estimate then rose to what the drawn dummy column extracts, and the held-write fix
        (A5) added the rail thresholds' gating, and the drawn amplifier, 24 um wide and not yet folded to a
-       column pitch, added about 3 pJ of wiring (10.13 pJ at tt in CI). Read REQ to ACK is 4.18 ns at
+       column pitch, added about 3 pJ of wiring (10.09 pJ at tt in CI). Read REQ to ACK is 4.18 ns at
        ss_cold with the extracted core. The analysis puts the floor near 6 pJ while the bitlines swing
        fully. The row stays pending with its figure.
      - pattern ``read_energy_pj`` at tt, listed in signoff/pending.
@@ -199,8 +200,7 @@ clone with the drawn core extracted.
        ISOB and OFF stay set for as long as REQ is held. RDENB comes from the sequencer on the always-on
        supply, so a read cut short by power-down also clears the trigger.
      - hold bench, REQ held 50 us after ACK, rows ``review_held_read_q_valid``,
-       ``review_held_read_no_reopen`` and ``review_held_read_sense_held`` at every corner, all 0 at tt,
-       ss_cold, fs_hot and ff_hot.
+       ``review_held_read_no_reopen`` and ``review_held_read_sense_held``, all 0 at every corner in CI.
    * - A5
      - A held write leaves a written-low latch node half low, with its rail inverter half on.
      - minor

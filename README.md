@@ -72,15 +72,14 @@ amplifier (latch pairs mirrored about the centre line with dummy devices at the 
 the GDS into build/gds, and `make layout-png` draws doc/dummy_column.png and doc/sense_amp.png from it. Both
 cells sign off in their own analog configurations (signoff/dummy_column.toml, signoff/sense_amp.toml), and
 signoff/seltide.toml simulates them from their extracted layouts with no estimated wire load of their own.
-doc/layout.md describes the floorplans. A planted layout fault (a latch device drawn 0.84 um wide) must
+The layout notes (Drawn core) describe the floorplans. A planted layout fault (a latch device drawn 0.84 um wide) must
 fail LVS.
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone with an empty HOME (the run named "CI" here), made on
-the commit before the last change to the sequencer's READY latch, which acts only at power-down release.
-The dummy column and the sense amplifier are simulated from their extracted layouts (Magic, C only) in
-every bench that holds them, and every other block from its schematic with the kit's transistors,
+Every figure below is from `.ci/run` on a fresh clone of commit c42fd0f with an empty HOME (the run named
+"CI" here). The dummy column and the sense amplifier are simulated from their extracted layouts (Magic, C
+only) in every bench that holds them, and every other block from its schematic with the kit's transistors,
 junction areas and estimated wire loads. The pattern, startup, hold and dummy_write benches run at each of
 the five locked corners, standby at ff_hot, read_snm with 50 mismatch samples at each corner, sense_offset
 with 50 samples at tt, read_path with 50 samples at tt and ss_cold, and dummy_write with 50 samples at
@@ -89,63 +88,67 @@ ss_cold. The model is not built yet.
 | Row | Limit | Worst | At | Source | Met |
 |---|---|---|---|---|---|
 | Pattern bit errors, all corners | 0 | 0 | every corner | extracted core | yes |
-| Q distance from its rail at ACK | at most 10 % | 0.0015 % | ff_hot | extracted core | yes |
+| Q distance from its rail at ACK | at most 10 % | 0.0014 % | fs_hot | extracted core | yes |
 | Read REQ to ACK | at most 5.0 ns | 4.18 ns | ss_cold | extracted core | yes |
 | Write REQ to ACK | at most 4.0 ns | 1.99 ns | ss_cold | extracted core | yes |
 | ACK after the last flip, least | at least 0 ns | 0.36 ns | ff_hot | extracted core | yes |
-| Bitline split at SAE, least | at least 120 mV | 1497 mV | fs_hot | extracted core | yes |
-| Read handshake energy, worst word (0x0000) | at most 5 pJ | 10.13 pJ | tt | extracted core | no, pending |
+| Bitline split at SAE, least | at least 120 mV | 1492 mV | fs_hot | extracted core | yes |
+| Read handshake energy, worst word (0x0000) | at most 5 pJ | 10.09 pJ | tt | extracted core | no, pending |
 | Sense offset sigma (50 samples) | at most 15 mV | 10.3 mV | tt | extracted amplifier | yes |
 | Read SNM, mean less 3 sigma at 1.62 V (50 samples) | at least 100 mV | 296.5 mV | sf_cold | schematic bitcell | yes |
-| Start-up faults | 0 | 27 in CI, before the READY fix | tt | extracted core | see below |
-| Standby current, PD high (stretch) | at most 20 uA | not read from CI | ff_hot | extracted core | 9.0 uA in the first cut |
+| Start-up faults | 0 | 0 | every corner | extracted core | yes |
+| Standby current, PD high (stretch) | at most 20 uA | 8.69 uA | ff_hot | extracted core | yes |
 | Model against transistors | at most 10 % | not built | | | pending |
 
-Rows of our own, from doc/design_review.rst:
+Rows of our own, from the Design review:
 
 | Row | Limit | Worst | At | Met |
 |---|---|---|---|---|
 | RDONE beyond its rails | at most 50 mV | 35.6 mV | ss_cold | yes |
 | Periphery supply droop | at most 5 % | 4.07 % | ff_hot | yes |
-| Q leaves its rail, SAE falls or the word line reopens with REQ held 50 us after a read | 0 | 0 | tt, ss_cold, fs_hot, ff_hot (hold bench through `signoff sim`, schematic) | yes |
-| Read-path split at SAE, mean less 3 sigma (50 samples) | at least 120 mV | 1653 mV | ss_cold (read_path through `signoff sim`, schematic) | yes |
-| WDONE after the far dummy flip, 50 samples | at least 0 ns | 0.49 ns | ss_cold (dummy_write through `signoff sim`, schematic) | yes |
-| WDONE pulses before the word line, SAE pulses in writes, ACK before SAE | 0 | 0 | every corner | yes |
+| Q leaves its rail, SAE falls or the word line reopens with REQ held 50 us after a read | 0 | 0 | every corner | yes |
+| Read-path split at SAE, mean less 3 sigma (50 samples) | at least 120 mV | 1600 mV | ss_cold | yes |
+| WDONE after the far dummy flip, 50 samples | at least 0 ns | 0.61 ns | ss_cold | yes |
+| WDONE after the far dummy flip, nominal | at least 0 ns | 0.31 ns | ff_hot | yes |
+| WDONE pulses before the word line, SAE pulses in writes, ACK before SAE, WDONE with no flip | 0 | 0 | every corner | yes |
 | Extracted sense amplifier offset sigma (its own configuration) | at most 15 mV | 10.3 mV | tt | yes |
-| WDONE after the far dummy flip (dummy column's own configuration) | at least 0 ns | 0.31 ns | ff_hot | yes |
+
+A held write draws 21.6 uA against 22.2 uA idle at ff_hot and 7.46 uA against 7.12 uA at fs_hot (hold
+bench in CI), so A5's crowbar current is gone.
 
 Per corner, from the pattern bench in CI:
 
 | Corner | Read ACK (ns) | Write ACK (ns) | Flip margin (ns) | Split at SAE (mV) | Read energy (pJ) | VDDP droop (%) | CPU of the four processes (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.67 | 1.31 | 0.48 | 1761 | 10.13 | 1.86 | 664, 598, 657, 596 |
-| ss_cold | 4.18 | 1.99 | 0.78 | 1598 | 8.03 | 1.52 | 723, 650, 717, 652 |
-| ff_hot | 2.07 | 1.03 | 0.36 | 1899 | 13.39 | 4.07 | 603, 550, 604, 544 |
-| sf_cold | 3.74 | 1.73 | 0.68 | 1599 | 7.86 | 1.58 | 719, 638, 727, 646 |
-| fs_hot | 3.31 | 1.70 | 0.61 | 1497 | 8.71 | 2.00 | 598, 527, 580, 526 |
+| tt | 2.67 | 1.31 | 0.48 | 1760 | 10.09 | 1.86 | 576, 535, 573, 444 |
+| ss_cold | 4.18 | 1.99 | 0.78 | 1599 | 8.01 | 1.51 | 605, 482, 526, 473 |
+| ff_hot | 2.07 | 1.03 | 0.36 | 1898 | 13.32 | 4.07 | 537, 486, 526, 468 |
+| sf_cold | 3.73 | 1.73 | 0.69 | 1600 | 7.84 | 1.58 | 598, 536, 557, 491 |
+| fs_hot | 3.30 | 1.70 | 0.61 | 1492 | 8.67 | 2.00 | 428, 399, 437, 379 |
 
-At tt the worst read splits into 5.54 pJ from the core supply (periphery and bitline restore), 2.71 pJ from
+At tt the worst read splits into 5.50 pJ from the core supply (periphery and bitline restore), 2.71 pJ from
 the sense amplifiers and 1.88 pJ from io. Every read bitline still swings fully, which is where most of the
-energy row is lost (doc/failures.md records three attempts and the analysis). The drawn amplifier adds the
-rest: it is 24.3 um wide, not yet folded to a column's pitch, and its extracted wiring puts about 8 fF on
-each of SAEB, SA, SAB, T and F and 6.5 fF on SAE in every column. On the schematic a slightly earlier
-state of the same circuit read 0x0000 with 6.95 pJ and in 1.98 ns at tt (pattern bench through
-`signoff sim`, with the first cut's data bitline wire estimate).
+energy row is lost (Design failures, Read energy over the limit on the worst word, records three attempts
+and the analysis). The drawn amplifier adds the rest: it is 24.3 um wide, not yet folded to a column's
+pitch, and its extracted wiring puts about 8 fF on each of SAEB, SA, SAB, T and F and 6.5 fF on SAE in
+every column. On the schematic a slightly earlier state of the same circuit read 0x0000 with 6.95 pJ and
+in 1.98 ns at tt (pattern bench through `signoff sim`, with the first cut's data bitline wire estimate).
 
-The CI run's startup bench found the macro acknowledging a read held through power-down release at once, at
-tt with 27 wrong bits (doc/failures.md). READY now also waits for RDONE and WDONE to be low. The startup bench at tt then gave 0 errors (`signoff sim
-signoff/seltide.toml startup --corner tt`, extracted core). In the same CI run ss_cold and sf_cold acknowledged
-their first read early too (12 errors each), from the same cause. With that fix tt and sf_cold give 0 errors, but
-ss_cold still acknowledges the write after the power-down pulse before 8 cells flip (`signoff sim
-signoff/seltide.toml startup --corner ss_cold`, extracted core), so the startup row is missed at ss_cold.
-Making ACK's release and READY also wait for the write-done line gave 20 errors and was taken back. With that fix sf_cold gave 0 errors, and
-ss_cold still acknowledged the write after the power-down pulse early (8 errors), because the drawn
-write-done line was not yet restored. ACK's release and READY now also wait for DET low
-(doc/failures.md). That last change was made at the end of the session and its startup run at ss_cold had
-not finished when this was written.
-The standby, hold, read_path and dummy_write rows of that CI run had not finished when this was written;
-their figures above come from the named `signoff sim` runs on the schematic.
+Start-up in CI, from PD release or REQ to ACK for the reads that cross power-down:
 
+| Corner | First read after power-up (ns) | Read held through a PD pulse, from PD fall (ns) | Read woken from sleep, from PD fall (ns) | Errors |
+|---|---|---|---|---|
+| tt | 4.04 | 4.26 | 3.44 | 0 |
+| ss_cold | 7.12 | 8.64 | 5.25 | 0 |
+| ff_hot | 2.79 | 3.00 | 3.20 | 0 |
+| sf_cold | 6.37 | 8.18 | 4.69 | 0 |
+| fs_hot | 4.95 | 5.23 | 5.15 | 0 |
+
+The earlier CI run had found the start-up row missed at ss_cold. A read cut short by the power-down pulse
+left the read trigger set, because the dummy column's own RDENB inverter sat on the sagging VDDP, and the
+stale rails acknowledged the repeated read and the write after it early. RDENB now comes from the
+sequencer on the always-on supply (Design failures, Write acknowledged at once after a power-down pulse at
+ss_cold).
 
 ## Corners and crossings
 
@@ -157,20 +160,23 @@ sigma, 10.6 mV at ss, 125 C. Corner crossings gives the tables and says how each
 
 ## Run time
 
-The pattern bench runs each pass as two processes of eight rows, four a corner. Each process takes 9 to
-12 minutes of CPU and 2.7 GB (CI, listed per corner above), and starts from the array's initial state
-without an operating point. `.ci/run` runs two sign-off jobs at a time in the models configuration to stay
-within 24 GB, with the two drawn cells' own configurations beside it. The CI run above had taken 60 minutes
-of wall time when the pattern, read SNM, sense offset and start-up benches were done, while two crossing
-runs shared the machine, so a whole run takes well over the 30 minutes aimed at. The pattern bench's 20
-processes and the five start-up runs (about 11 minutes of CPU each) dominate.
+The CI run above took 64.5 minutes of wall time on 8 cores (3870 s), against the 30 minutes aimed at and the
+earlier run's 109 minutes. The pattern bench runs each pass as two processes of eight rows, four a corner.
+Each process takes 6.3 to 10.1 minutes of CPU (listed per corner above) and 2.66 GB, almost all of it
+per-device copies of the kit's models, and starts from the array's initial state without an operating
+point. `.ci/run` runs four sign-off jobs at once, and the pattern processes of every corner share five
+memory slots, so at most seven runs of the whole macro (about 18 GB) are held in the 24 GB at once. The
+pattern bench took the first 35 minutes with five processes busy, and the five start-up runs (about 9 to 11
+minutes of CPU each), standby and the mismatch samples took the rest. The pattern bench alone is 167
+minutes of CPU, so even perfect packing on 8 cores would not reach 30 minutes without fewer or shorter
+whole-macro runs.
 
 ## Use
 
 ```
 make            # builds the masters and the drawn core, runs the pattern bench at tt and prints its table
 make test       # runs the tests and the whole sign-off of every configuration
-make corners    # block benches and the pattern bench at the corner crossings (doc/corners.md)
+make corners    # block, pattern and startup benches at the corner crossings
 make layout-png # redraws the pictures of the drawn core
 ```
 
