@@ -122,6 +122,11 @@ def measure():
         return {key: future.result() for key, future in futures.items()}
 
 
+def corner_cells(name, corner):
+    """The first four cells of a table row: the corner's name, process, supply and temperature."""
+    return [name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}"]
+
+
 def table(results, all_corners):
     lines = ["| Corner | Process | VDD (V) | Temperature (C) | Read SNM at 1.62 V, mean less 3 sigma (mV) "
              "| Sense offset sigma (mV) | Read trigger threshold (V) | BLBD drop to the trigger (V) "
@@ -129,7 +134,7 @@ def table(results, all_corners):
              "|---|---|---|---|---|---|---|---|---|"]
     for name in LOCKED + CROSSINGS:
         corner = all_corners[name]
-        cells = [name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}"]
+        cells = corner_cells(name, corner)
         for bench in ("read_snm", "sense_offset"):
             row = results.get((bench, name))
             cells.append("not run" if row is None else f"{row['value']:.1f} ({row['status']})")
@@ -145,9 +150,8 @@ def pattern_table(results, all_corners):
              + " | ".join(heading for _, heading, _ in PATTERN_FIGURES) + " |",
              "|---|---|---|---" + "|---" * len(PATTERN_FIGURES) + "|"]
     for name in PATTERN_CROSSINGS:
-        corner = all_corners[name]
         figures = results[("pattern", name)]
-        cells = [name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}"]
+        cells = corner_cells(name, all_corners[name])
         cells += [f"{figures[figure]:.{digits}f}" for figure, _, digits in PATTERN_FIGURES]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
@@ -156,10 +160,9 @@ def pattern_table(results, all_corners):
 def startup_table(results, all_corners):
     lines = ["| Corner | Process | VDD (V) | Temperature (C) | Start-up errors |", "|---|---|---|---|---|"]
     for name in STARTUP_CROSSINGS:
-        corner = all_corners[name]
         row = results[("startup", name)]
-        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} "
-                     f"| {row['value']:.0f} ({row['status']}) |")
+        cells = corner_cells(name, all_corners[name]) + [f"{row['value']:.0f} ({row['status']})"]
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
