@@ -3,11 +3,11 @@
 CONFIGURATION := signoff/seltide.toml
 PROCESSES := checkerboard_low checkerboard_high inverse_low inverse_high
 MASTERS := build/benches/master.vvp $(PROCESSES:%=build/benches/master_%.vvp) \
-           build/benches/startup_master.vvp
+           build/benches/master_model.vvp build/benches/startup_master.vvp
 IVERILOG := iverilog -g2012 -Wall
 
 .PHONY: all build test pattern corners clean
-.PHONY: layout layout-png
+.PHONY: layout layout-png plots
 
 all: build pattern
 
@@ -36,6 +36,11 @@ build/benches/master_inverse_high.vvp: benches/master.sv
 	mkdir -p build/benches
 	$(IVERILOG) -Pmaster.FIRST=52 -Pmaster.LAST=67 -o $@ $<
 
+# The model bench writes 0x0000 to row 0 and reads it back, the first two steps.
+build/benches/master_model.vvp: benches/master.sv
+	mkdir -p build/benches
+	$(IVERILOG) -Pmaster.FIRST=0 -Pmaster.LAST=1 -o $@ $<
+
 build/benches/startup_master.vvp: benches/startup_master.sv
 	mkdir -p build/benches
 	$(IVERILOG) -o $@ $<
@@ -56,6 +61,11 @@ layout:
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds doc
+
+# PLOTS
+# The datasheet's plots, drawn from the figures of the last sign-off run of signoff/seltide.toml.
+plots:
+	python3 scripts/plots.py build/signoff/seltide doc
 
 # RUNS
 pattern: build

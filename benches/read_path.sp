@@ -12,12 +12,13 @@ Vdrive vdrive 0 {vdd}
 
 * TIMING
 * Row 0 is the row farthest from the sense amplifiers, which sit at the bottom of the bitlines.
-* Each read runs from reset to 2.5 ns after REQ, well past SAE at every corner.
+* Each read runs from reset to 4.5 ns after REQ. SAE comes 2 ns after REQ at ss_cold, so a read
+* twice as slow still shows its split.
 .param edge = 50p
 .param t_ready = 1n
 .param t_setup = 0.5n
 .param t_read = 2n
-.param t_stop = 4.5n
+.param t_stop = 6.5n
 * STORED is the bit in row 0. The control section reads with 0 first, then with 1.
 .param stored = 0
 

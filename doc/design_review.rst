@@ -27,8 +27,8 @@ Cases R1, R2, D2 and D3 are answered by that change.
      - WDONE is WE and the inverted write-done line. The line is precharged between accesses and only a
        flipped dummy cell pulls it down, so WDONE has nothing to catch at the start of a write.
      - pattern ``write_flip_margin_ns`` at every corner and the printed ``wdone_early_pulses`` (must be 0).
-       The planted circuit fault (the write-done line left unprecharged) is not built yet and is listed
-       as pending.
+       The planted fault ``write_done_unprecharged``, a write-done line with no precharge device, fails
+       the dummy column's ``write_done_after_flip`` row.
    * - R2
      - At ss_cold QB lifts BLBD through an NMOS access device only to about 0.85 V, so a detector of
        ordinary devices never fires and the macro hangs.

@@ -75,6 +75,35 @@ signoff/seltide.toml simulates them from their extracted layouts with no estimat
 The layout notes (Drawn core) describe the floorplans. A planted layout fault (a latch device drawn 0.84 um wide) must
 fail LVS.
 
+## Model
+
+`model/` holds a Python model of the read and write handshakes, run by the command bench `model` at each
+corner. It simulates its own block benches and reads its parameters from them, then predicts the access
+times, the split at SAE and the read-failure probability, and compares a delay chain.
+
+- Read REQ to ACK is the sum of seven stages. Input buffer and sequencer (REQ pin to WLEN), row driver
+  (WLEN to the word line at half supply), dummy discharge, trigger to SAE, sense and rails, completion tree
+  and ACK driver. All but the dummy discharge are measured on the blocks (model/stages.sp with one data
+  column, the dummy column, sequencer, row decoder and the 15 other columns' periphery, and
+  model/completion.sp with the tree, sequencer and ACK driver).
+- The dummy discharge solves C dV/dt = -I(V_BL, V_WL(t)) from VDD down to the trigger threshold. C is the
+  bitline's capacitance over the read swing, and I the cell's read current against bitline and word-line
+  level (model/bitline.sp). The word line's waveform comes from the stages bench and the threshold from
+  the thresholds bench.
+- The split at SAE is the same equation on the data bitline, up to the time SAE rises.
+- A write is input, row driver, the dummy cell's flip seen on the write-done line, and WDONE to the ACK pin.
+- Mismatch comes from 10 samples of each of the read-path, sense-offset and bitline benches. A bit reads
+  wrong when the split and the offset sum below zero, so its probability is Q(split / sqrt(sigma_split^2 +
+  sigma_offset^2)). The model gives it for the far row (0) and the near row (15) and for all 256 bits.
+- The delay chain starts at WLEN and fires SAE after a fixed number of gate delays (a fan-out-of-four
+  inverter, measured at the corner). It is sized so that at ss_cold the split at SAE just reaches three
+  sigma of ss_cold's offset. At each corner the model gives its read REQ to ACK, its split and its failure
+  probability, with the cell current's sigma from the bitline samples. Each corner's run therefore also
+  simulates the blocks at ss_cold. The chain's amplifier is taken to resolve as fast as Seltide's, which
+  flatters the chain.
+- The bench also writes and reads row 0 (0x0000) on the whole macro and prints `read_ack_error_pct`, the
+  model's read REQ to ACK against the transistors'. The locked row allows 10 %.
+
 ## Results
 
 Every figure below is from `.ci/run` on a fresh clone of commit c42fd0f with an empty HOME (the run named
@@ -178,6 +207,7 @@ make            # builds the masters and the drawn core, runs the pattern bench 
 make test       # runs the tests and the whole sign-off of every configuration
 make corners    # block, pattern and startup benches at the corner crossings
 make layout-png # redraws the pictures of the drawn core
+make plots      # draws the datasheet's plots from the last whole sign-off run (build/signoff/seltide)
 ```
 
 The tests alone run with `python3 -m pytest -q tests`. Continuous integration runs `.ci/run`, which
@@ -186,13 +216,20 @@ installs what it uses where it is missing, builds from source, runs `signoff run
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`), together with
 ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout (which signoff calls), Python 3
-with NumPy, pytest and gdstk, the klayout Python module for the pictures, and the sky130A kit under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Rows that are not met yet,
+with NumPy, pytest and gdstk, the klayout Python module and matplotlib for the pictures, and the sky130A
+kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Rows that are not met yet,
 and parts of the specification that are not built yet, are listed in `signoff/pending` with their reason and
 best figure.
 
 Seltide has no synthesized logic: the sequencer and the completion tree are transistor circuits, so there
-is no OpenROAD flow.
+is no OpenROAD flow and no planted logic fault. Three planted faults are patches that sign-off applies to a
+copy, each of which must fail its check.
+
+| Fault | Configuration | Must fail |
+|---|---|---|
+| A latch NMOS of the sense amplifier drawn 0.84 um wide, not 1.0 um | sense_amp | LVS |
+| The write-done line drawn and netlisted with no precharge device | dummy_column | write_done_after_flip, WDONE after the far dummy cell has flipped |
+| The SAE driver's PMOS drawn and netlisted 1.0 um wide, not 4.0 um, which slows the model's trigger stage | seltide | model_read_req_to_ack, the model's read REQ to ACK within 5.0 ns |
 
 ## Files
 
@@ -202,6 +239,7 @@ is no OpenROAD flow.
 | layout/ | the gdstk script of the drawn core and the picture script |
 | benches/ | ngspice decks, the SystemVerilog handshake masters and the measurement scripts |
 | signoff/ | the configurations, the locked limits and the pending list |
-| scripts/ | the array generator, the delay-table, crossings and split statistics scripts |
-| doc/ | design review, design failures, layout, delay tables and corner crossings |
+| model/ | the model's equations, its block benches, their measurement and the model bench |
+| scripts/ | the array generator, the delay-table, crossings, split statistics and plot scripts |
+| doc/ | datasheet, design review, design failures, layout, delay tables and corner crossings |
 | tests/ | tests of the measurement scripts with their inputs in tests/cases/, and the planted faults |

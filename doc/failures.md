@@ -177,3 +177,24 @@ tt (write and read 0x0000 and 0xFFFF at row 15, then 0x5555 at row 0), schematic
   enable inverter is gone. The trigger now clears as RDEN falls whatever VDDP does, so no rail resolves in
   power-down. The startup bench then gave 0 errors at ss_cold and tt (`signoff sim signoff/seltide.toml
   startup`, extracted core).
+
+## Model stages that agreed only by cancelling
+
+- Seen: the first stages bench carried the 15 other columns as lumped capacitors on SAE, ISOB, PCB and WE,
+  and 5 fF on REQ_IN that the macro does not have. Its stages summed to 2.67 ns at tt against 2.665 ns on
+  the whole macro, but REQ to the word line was 0.11 ns slow and the word line to the first rail 0.10 ns
+  fast (compared node by node with a short whole-macro run at tt, schematic except the drawn core).
+- Cause: the lumped loads, estimated from gate areas, were heavier on PCB than the precharge gates and lighter
+  on SAE than the extracted amplifiers with their wiring.
+- Fix: the stages bench instantiates the periphery of the 15 other columns on bitlines of 28 fF with no cells,
+  and the macro's own wire estimates. Each node then lands within 20 ps of the macro's.
+
+## Completion bench acknowledged before the rails fell at sf_cold
+
+- Seen: the model's completion bench raised ACK before its rails fell at sf_cold, and the model bench stopped.
+- Cause: the bench held the T rails high from the always-on supply while the F rails came up with VDDP after
+  PD fell, so each column NAND saw a completed pair while VDDP rose. RDONE sat between 0.45 and 0.6 V when
+  REQ came 1 ns after PD, and ACKB fell. The macro's rails both come from the amplifiers' supply, so this
+  was the bench's own fault.
+- Fix: the T holders run from VDDP, REQ waits 2 ns after PD, and the bench refuses a run whose ACK is high
+  before the rails fall.
