@@ -106,13 +106,14 @@ times, the split at SAE and the read-failure probability, and compares a delay c
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit c42fd0f with an empty HOME (the run named
+Every figure below is from `.ci/run` on a fresh clone of commit 5eba89d with an empty HOME (the run named
 "CI" here). The dummy column and the sense amplifier are simulated from their extracted layouts (Magic, C
 only) in every bench that holds them, and every other block from its schematic with the kit's transistors,
 junction areas and estimated wire loads. The pattern, startup, hold and dummy_write benches run at each of
 the five locked corners, standby at ff_hot, read_snm with 50 mismatch samples at each corner, sense_offset
-with 50 samples at tt, read_path with 50 samples at tt and ss_cold, and dummy_write with 50 samples at
-ss_cold. The model is not built yet.
+with 50 samples at tt, read_path with 50 samples at tt and ss_cold, dummy_write with 50 samples at
+ss_cold, and the model bench at each corner. The pattern, startup and hold figures are the same as in the
+earlier run on c42fd0f, as the circuits have not changed.
 
 | Row | Limit | Worst | At | Source | Met |
 |---|---|---|---|---|---|
@@ -127,7 +128,7 @@ ss_cold. The model is not built yet.
 | Read SNM, mean less 3 sigma at 1.62 V (50 samples) | at least 100 mV | 296.5 mV | sf_cold | schematic bitcell | yes |
 | Start-up faults | 0 | 0 | every corner | extracted core | yes |
 | Standby current, PD high (stretch) | at most 20 uA | 8.69 uA | ff_hot | extracted core | yes |
-| Model against transistors | at most 10 % | not built | | | pending |
+| Model against transistors, read REQ to ACK | at most 10 % | 1.41 % | ss_cold | model and extracted core | yes |
 
 Rows of our own, from the Design review:
 
@@ -141,6 +142,7 @@ Rows of our own, from the Design review:
 | WDONE after the far dummy flip, nominal | at least 0 ns | 0.31 ns | ff_hot | yes |
 | WDONE pulses before the word line, SAE pulses in writes, ACK before SAE, WDONE with no flip | 0 | 0 | every corner | yes |
 | Extracted sense amplifier offset sigma (its own configuration) | at most 15 mV | 10.3 mV | tt | yes |
+| Model's read REQ to ACK | at most 5.0 ns | 4.24 ns | ss_cold | yes |
 
 A held write draws 21.6 uA against 22.2 uA idle at ff_hot and 7.46 uA against 7.12 uA at fs_hot (hold
 bench in CI), so A5's crowbar current is gone.
@@ -149,11 +151,11 @@ Per corner, from the pattern bench in CI:
 
 | Corner | Read ACK (ns) | Write ACK (ns) | Flip margin (ns) | Split at SAE (mV) | Read energy (pJ) | VDDP droop (%) | CPU of the four processes (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.67 | 1.31 | 0.48 | 1760 | 10.09 | 1.86 | 576, 535, 573, 444 |
-| ss_cold | 4.18 | 1.99 | 0.78 | 1599 | 8.01 | 1.51 | 605, 482, 526, 473 |
-| ff_hot | 2.07 | 1.03 | 0.36 | 1898 | 13.32 | 4.07 | 537, 486, 526, 468 |
-| sf_cold | 3.73 | 1.73 | 0.69 | 1600 | 7.84 | 1.58 | 598, 536, 557, 491 |
-| fs_hot | 3.30 | 1.70 | 0.61 | 1492 | 8.67 | 2.00 | 428, 399, 437, 379 |
+| tt | 2.67 | 1.31 | 0.48 | 1760 | 10.09 | 1.86 | 520, 469, 513, 443 |
+| ss_cold | 4.18 | 1.99 | 0.78 | 1599 | 8.01 | 1.51 | 563, 512, 523, 594 |
+| ff_hot | 2.07 | 1.03 | 0.36 | 1898 | 13.32 | 4.07 | 451, 524, 564, 525 |
+| sf_cold | 3.73 | 1.73 | 0.69 | 1600 | 7.84 | 1.58 | 545, 485, 666, 575 |
+| fs_hot | 3.30 | 1.70 | 0.61 | 1492 | 8.67 | 2.00 | 531, 468, 546, 506 |
 
 At tt the worst read splits into 5.50 pJ from the core supply (periphery and bitline restore), 2.71 pJ from
 the sense amplifiers and 1.88 pJ from io. Every read bitline still swings fully, which is where most of the
@@ -173,11 +175,29 @@ Start-up in CI, from PD release or REQ to ACK for the reads that cross power-dow
 | sf_cold | 6.37 | 8.18 | 4.69 | 0 |
 | fs_hot | 4.95 | 5.23 | 5.15 | 0 |
 
-The earlier CI run had found the start-up row missed at ss_cold. A read cut short by the power-down pulse
-left the read trigger set, because the dummy column's own RDENB inverter sat on the sagging VDDP, and the
-stale rails acknowledged the repeated read and the write after it early. RDENB now comes from the
+A CI run before c42fd0f had found the start-up row missed at ss_cold. A read cut short by the power-down
+pulse left the read trigger set, because the dummy column's own RDENB inverter sat on the sagging VDDP, and
+the stale rails acknowledged the repeated read and the write after it early. RDENB now comes from the
 sequencer on the always-on supply (Design failures, Write acknowledged at once after a power-down pulse at
 ss_cold).
+
+From the model bench in CI (model, and the whole macro's one write and read of row 0 with the extracted
+core). Seltide datasheet, section Model, has every stage and figure.
+
+| Corner | Read, model (ns) | Read, macro (ns) | Error (%) | Write, model (ns) | Write, macro (ns) | Array read failure (log10) | Delay chain read (ns) | Chain split (mV) | Chain bit failure (log10) | Seltide over chain |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.66 | 2.67 | 0.18 | 1.30 | 1.30 | -3432 | 1.92 | 49.8 | -4.07 | 1.39 |
+| ss_cold | 4.24 | 4.18 | 1.41 | 1.94 | 1.99 | -3468 | 3.15 | 37.9 | -2.68 | 1.34 |
+| ff_hot | 2.06 | 2.07 | 0.49 | 1.02 | 1.03 | -2760 | 1.44 | 54.1 | -4.84 | 1.43 |
+| sf_cold | 3.77 | 3.73 | 0.94 | 1.65 | 1.72 | -3674 | 2.82 | 48.6 | -4.02 | 1.34 |
+| fs_hot | 3.29 | 3.30 | 0.21 | 1.68 | 1.70 | -294 | 2.37 | 18.0 | -1.10 | 1.39 |
+
+- The chain, sized at ss_cold for three offset sigmas, would read about 1.4 times as fast, since Seltide
+  waits for the dummy bitline and lets the data bitline swing fully. Its margin follows the gates rather than
+  the cells, so at fs_hot it leaves 18 mV and the array would almost surely read a wrong bit.
+- Both planted circuit faults are caught in CI. The unprecharged write-done line gives WDONE 65 ps before the
+  dummy flip at ss_cold. The narrow SAE driver takes the model's read to 6.01 ns at ss_cold (the macro's to
+  5.99 ns) and 5.46 ns at sf_cold.
 
 ## Corners and crossings
 
@@ -189,16 +209,21 @@ sigma, 10.6 mV at ss, 125 C. Corner crossings gives the tables and says how each
 
 ## Run time
 
-The CI run above took 64.5 minutes of wall time on 8 cores (3870 s), against the 30 minutes aimed at and the
-earlier run's 109 minutes. The pattern bench runs each pass as two processes of eight rows, four a corner.
-Each process takes 6.3 to 10.1 minutes of CPU (listed per corner above) and 2.66 GB, almost all of it
-per-device copies of the kit's models, and starts from the array's initial state without an operating
-point. `.ci/run` runs four sign-off jobs at once, and the pattern processes of every corner share five
-memory slots, so at most seven runs of the whole macro (about 18 GB) are held in the 24 GB at once. The
-pattern bench took the first 35 minutes with five processes busy, and the five start-up runs (about 9 to 11
-minutes of CPU each), standby and the mismatch samples took the rest. The pattern bench alone is 167
-minutes of CPU, so even perfect packing on 8 cores would not reach 30 minutes without fewer or shorter
-whole-macro runs.
+The CI run above took 89 minutes of wall time on 8 cores, against the 30 minutes aimed at. The run on
+c42fd0f without the model took 64.5 minutes.
+
+- The pattern bench runs each pass as two processes of eight rows, four a corner. Each process takes 7.4 to
+  11.1 minutes of CPU (listed per corner above) and 2.66 GB, almost all of it per-device copies of the kit's
+  models, and starts from the array's initial state without an operating point.
+- `.ci/run` runs four sign-off jobs at once, and the pattern processes of every corner share five memory
+  slots with the model's whole-macro runs, so at most seven runs of the whole macro (about 18 GB) are held in
+  the 24 GB at once. The pattern bench took the first 35 minutes with only those five processes busy.
+- The five start-up runs (about 9 to 11 minutes of CPU each), standby, the mismatch samples and the model
+  bench took the next 40 minutes. The model bench takes 11 to 15 minutes of CPU a corner (660 to 926 s, of
+  which its whole-macro write and read is about 90 s). Its planted fault runs it again at every corner, which
+  took the last 13 minutes.
+- The pattern bench alone is 167 minutes of CPU, so even perfect packing on 8 cores would not reach 30
+  minutes without fewer or shorter whole-macro runs.
 
 ## Use
 

@@ -11,10 +11,8 @@ Each figure below names the run that made it and its source.
 
 | Run | What it is |
 |---|---|
-| CI | `.ci/run` on a fresh clone of commit c42fd0f, the whole sign-off of every configuration |
-| Crossings | `make corners` at the corner crossings outside CI (Corner crossings) |
-| sense_amp sign-off | `signoff run signoff/sense_amp.toml` on commit 70b19c3, whose cells and layout are those of c42fd0f |
-| Model | the model bench, not built yet |
+| CI | `.ci/run` on a fresh clone of commit 5eba89d, the whole sign-off of every configuration, with the model bench and the three planted faults |
+| Crossings | `make corners` at the corner crossings outside CI on commit c42fd0f, whose circuits are those of 5eba89d (Corner crossings) |
 
 | Source | Meaning |
 |---|---|
@@ -167,7 +165,7 @@ Rows of the specification, worst over the corners named:
 | Read SNM at 1.62 V, mean less 3 sigma, 50 samples | at least 100 mV | 296.5 mV | sf_cold | schematic | CI | yes |
 | Start-up faults | 0 | 0 | every corner | extracted core | CI | yes |
 | Standby current, PD high (stretch) | at most 20 uA | 8.69 uA | ff_hot | extracted core | CI | yes |
-| Model against transistors, read REQ to ACK | at most 10 % | not built | | model | Model | pending |
+| Model against transistors, read REQ to ACK | at most 10 % | 1.41 % | ss_cold | model against extracted core | CI | yes |
 
 Rows of our own, from the Design review:
 
@@ -181,10 +179,11 @@ Rows of our own, from the Design review:
 | WDONE after the far dummy flip, nominal | at least 0 ns | 0.31 ns | ff_hot | extracted core | CI | yes |
 | Early WDONE, SAE in writes, ACK before SAE, WDONE with no flip | 0 | 0 | every corner | extracted core | CI | yes |
 | Sense offset sigma of the amplifier alone, 50 samples | at most 15 mV | 10.3 mV | tt | extracted core | CI | yes |
+| Model's read REQ to ACK, row 0 reading 0x0000 | at most 5.0 ns | 4.24 ns | ss_cold | model | CI | yes |
 
-Two rows are not met. Read energy is 10.09 pJ against 5 pJ, because every read bitline still swings fully
-and the drawn amplifier, not yet folded to a column pitch, adds about 3 pJ of wiring (Design failures, Read
-energy over the limit on the worst word). The model is not built. Both are pending.
+One row is not met. Read energy is 10.09 pJ against 5 pJ, because every read bitline still swings fully and
+the drawn amplifier, not yet folded to a column pitch, adds about 3 pJ of wiring (Design failures, Read
+energy over the limit on the worst word). It is pending after three recorded attempts.
 
 Per corner, pattern bench, extracted core, CI:
 
@@ -203,41 +202,86 @@ Per corner, pattern bench, extracted core, CI:
 
 ## Model
 
-The model bench will give these figures at each corner. None is measured yet.
+The model bench (`model` in signoff/seltide.toml, described in Seltide, section Model) runs its own block
+benches at each corner with the extracted core, and at ss_cold as well for the delay chain, then writes and
+reads row 0 with 0x0000 on the whole macro. Every figure below is from its run in CI. The model's figures are
+model, the whole macro's are extracted core.
 
-| Figure | Bench figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit | Source | Run |
-|---|---|---|---|---|---|---|---|---|---|
-| Read REQ to ACK, model (ns) | model.read_ack_ns | TBD | TBD | TBD | TBD | TBD | | model | TBD |
-| Read REQ to ACK, transistors (ns) | model.macro_read_ack_ns | TBD | TBD | TBD | TBD | TBD | | extracted core | TBD |
-| Model error (%) | model.read_ack_error_pct | TBD | TBD | TBD | TBD | TBD | at most 10 % | model | TBD |
-| Read failure, near row (log10) | model.fail_log10_near | TBD | TBD | TBD | TBD | TBD | | model | TBD |
-| Read failure, far row (log10) | model.fail_log10_far | TBD | TBD | TBD | TBD | TBD | | model | TBD |
-| Read failure, whole array (log10) | model.fail_log10_array | TBD | TBD | TBD | TBD | TBD | | model | TBD |
-| Delay chain read REQ to ACK (ns) | model.chain_read_ack_ns | TBD | TBD | TBD | TBD | TBD | | model | TBD |
-| Delay chain split at SAE (mV) | model.chain_split_mv | TBD | TBD | TBD | TBD | TBD | | model | TBD |
-| Delay chain read failure (log10) | model.chain_fail_log10 | TBD | TBD | TBD | TBD | TBD | | model | TBD |
-| Seltide read time over the chain's | model.chain_time_ratio | TBD | | TBD | | | | model | TBD |
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Read REQ to ACK, model (ns) | 2.66 | 4.24 | 2.06 | 3.77 | 3.29 |
+| Read REQ to ACK, whole macro (ns) | 2.67 | 4.18 | 2.07 | 3.73 | 3.30 |
+| Model error, at most 10 % (%) | 0.18 | 1.41 | 0.49 | 0.94 | 0.21 |
+| Write REQ to ACK, model (ns) | 1.30 | 1.94 | 1.02 | 1.65 | 1.68 |
+| Write REQ to ACK, whole macro (ns) | 1.30 | 1.99 | 1.03 | 1.72 | 1.70 |
+| Input and sequencer (ns) | 0.460 | 0.672 | 0.376 | 0.585 | 0.567 |
+| Row driver (ns) | 0.153 | 0.233 | 0.120 | 0.202 | 0.195 |
+| Dummy discharge to the trigger threshold, from C dV/dt = -I (ns) | 0.170 | 0.272 | 0.113 | 0.206 | 0.186 |
+| Trigger to SAE (ns) | 0.609 | 0.864 | 0.522 | 0.782 | 0.771 |
+| Sense and rails (ns) | 0.630 | 1.127 | 0.427 | 0.958 | 0.792 |
+| Completion tree (ns) | 0.516 | 0.871 | 0.407 | 0.861 | 0.630 |
+| ACK driver (ns) | 0.122 | 0.196 | 0.091 | 0.175 | 0.147 |
+| Trigger threshold on BLBD (V) | 1.165 | 0.942 | 1.443 | 0.873 | 1.270 |
+| Data and dummy bitline capacitance (fF) | 28.3, 25.4 | 25.7, 26.2 | 29.0, 24.8 | 24.0, 24.8 | 29.6, 26.5 |
+| Cell read current at VDD (uA) | 130.9 | 93.5 | 163.3 | 134.3 | 71.8 |
+| Split at SAE, model (mV) | 1783 | 1619 | 1916 | 1620 | 1498 |
+| Split at SAE, read-path samples, mean and sigma (mV) | 1750, 6.4 | 1604, 2.1 | 1863, 11.6 | 1609, 1.5 | 1448, 38.7 |
+| Sense offset sigma, 10 samples (mV) | 12.6 | 12.6 | 12.4 | 12.4 | 12.6 |
+| Read failure of a word, far row 0 (log10) | -3433 | -3469 | -2761 | -3676 | -295 |
+| Read failure of a word, near row 15 (log10) | -3433 | -3469 | -2761 | -3676 | -295 |
+| Read failure of the whole array (log10) | -3432 | -3468 | -2760 | -3674 | -294 |
+| Delay chain read REQ to ACK (ns) | 1.92 | 3.15 | 1.44 | 2.82 | 2.37 |
+| Delay chain split at SAE (mV) | 49.8 | 37.9 | 54.1 | 48.6 | 18.0 |
+| Delay chain read failure of a bit (log10) | -4.07 | -2.68 | -4.84 | -4.02 | -1.10 |
+| Delay chain read failure of the array (log10) | -1.66 | -0.38 | -2.43 | -1.61 | -0.00 |
+| Seltide's read time over the chain's | 1.39 | 1.34 | 1.43 | 1.34 | 1.39 |
 
-The delay-chain figures compare the dummy-column timing with a delay chain. Their ratio is given at tt and
-ff_hot.
+- The model's read REQ to ACK lies within 1.5 % of the whole macro's at every corner, against the 10 % that
+  the specification allows. Its write lies within 4 %.
+- A read fails when the split at SAE and the amplifier's offset sum below zero. With a split of 1.5 to 1.9 V
+  against at most 40 mV of split sigma and 13 mV of offset sigma, no corner comes near. fs_hot, whose
+  read-path split varies most, is still below 10^-290 for the whole array. Every address lies between the far
+  and near rows, which agree because the netlists lump each bitline and word line.
+- The delay chain is sized at ss_cold for a split of three offset sigmas (38 mV), which takes 2.6 gate delays
+  of a fan-out-of-four inverter from WLEN. It reads 1.34 to 1.43 times as fast as Seltide, since Seltide waits
+  for the dummy bitline and then lets the data bitline swing fully (the cost shows in the read energy row).
+  But the chain's margin follows the gates, not the cells. At fs_hot, with slow NMOS cells and fast PMOS, it
+  leaves 18 mV, and the array would read wrongly almost surely. Even at its own corner, ss_cold, a bit reads
+  wrongly once in 480 reads and a word once in 30. Seltide's ratio at tt is 1.39 and at ff_hot 1.43.
+- The offset sigma of 10 samples (12.4 to 12.6 mV) is above the 10.3 mV of the 50-sample row, as 10 samples
+  allow. The model's failure figures use its own.
 
 ## Planted faults
 
 | Fault | Configuration | Must fail | Result |
 |---|---|---|---|
-| The left latch NMOS of the sense amplifier drawn 0.84 um wide, not 1.0 um | sense_amp | LVS | refused by LVS (sense_amp sign-off) |
-| The write-done line left unprecharged | dummy_column | the write-completion row, WDONE after the far dummy cell has flipped | TBD |
-| A circuit fault that moves a figure of the model | seltide | the model's row | TBD, waits for the model |
+| The left latch NMOS of the sense amplifier drawn 0.84 um wide, not 1.0 um | sense_amp | LVS | refused by LVS (CI) |
+| The write-done line drawn and netlisted with no precharge device | dummy_column | write_done_after_flip, WDONE after the far dummy cell has flipped | caught at all three corners, WDONE 61 to 65 ps before the flip (CI) |
+| The SAE driver's PMOS drawn and netlisted 1.0 um wide, not 4.0 um | seltide | model_read_req_to_ack, the model's read REQ to ACK within 5.0 ns | caught, the model's read 6.01 ns at ss_cold and 5.46 ns at sf_cold, 2.58 to 6.01 ns over the corners (CI). The whole macro's read moves with it, 5.99 ns at ss_cold |
 
 Seltide has no synthesized logic, since the sequencer and the completion tree are transistor circuits, so
 it has no logic fault and no OpenROAD flow.
 
 ## Plots
 
-`make plots` draws three small plots into this folder from the last sign-off run of the whole macro. They
-need the model bench, so they are not drawn yet.
+`make plots` draws three small plots into this folder from the last sign-off run of the whole macro. Those
+below are from the CI run. `make layout-png` draws the drawn core from its GDS.
 
-- timing.png, read and write REQ to ACK at each corner beside the model's and the delay chain's read time.
-- energy.png, the worst read at tt by supply against the limit.
-- split_offset.png, the bitline split at SAE of the read-path mismatch samples at tt and ss_cold against
-  the sense offset samples at tt, in mV.
+Read and write REQ to ACK at each corner, beside the model's and the delay chain's read time:
+
+![REQ to ACK by corner](timing.png)
+
+The worst read at tt by supply, against the limit:
+
+![Read energy](energy.png)
+
+The bitline split at SAE of the read-path mismatch samples at tt and ss_cold, against the sense offset
+samples at tt, in mV:
+
+![Split against offset](split_offset.png)
+
+The drawn core, the dummy column and the sense amplifier:
+
+![Dummy column](dummy_column.png)
+
+![Sense amplifier](sense_amp.png)

@@ -85,8 +85,7 @@ SA and SAB carry 7.75 fF and 7.71 fF of extracted wiring, and the couplings of o
 images on the other within 1% for SAE, SAEB, ISOB, TAIL, VDD and VSS. With mismatch off, the sense_offset
 bench gives the extracted amplifier an offset of -1.27 mV at tt, -0.99 mV at ss_cold and -1.50 mV at
 ff_hot (`signoff sim signoff/sense_amp.toml sense_offset --corner C --samples 0`). Over the 50 mismatch
-samples of the sign-off row the offset sigma is 11.6 mV extracted and 11.0 mV on the schematic
-(`signoff sim ... --schematic --samples 50`).
+samples of the sign-off row the offset sigma is 10.3 mV extracted (CI on commit 5eba89d).
 
 ## Sign-off
 
@@ -94,20 +93,28 @@ samples of the sign-off row the offset sigma is 11.6 mV extracted and 11.0 mV on
 |---|---|---|
 | dummy_column | KLayout DRC (kit deck) and Magic DRC (full rules) | 0 errors |
 | dummy_column | LVS, Magic and netgen | unique match |
-| dummy_column | WDONE after the far dummy cell's flip (dummy_write, extracted) | 0.44 ns tt, 0.75 ns ss_cold, 0.31 ns ff_hot (at least 0 ns) |
+| dummy_column | WDONE after the far dummy cell's flip (dummy_write, extracted) | 0.44 ns tt, 0.76 ns ss_cold, 0.31 ns ff_hot (at least 0 ns) |
 | sense_amp | KLayout DRC and Magic DRC | 0 errors |
 | sense_amp | LVS, Magic and netgen | unique match |
-| sense_amp | offset sigma, 50 mismatch samples at tt (sense_offset, extracted) | 11.6 mV (at most 15 mV) |
+| sense_amp | offset sigma, 50 mismatch samples at tt (sense_offset, extracted) | 10.3 mV (at most 15 mV) |
 
-These are from `signoff run signoff/dummy_column.toml` and `signoff run signoff/sense_amp.toml` on this
-tree. The dummy_write bench still adds its 6.4 fF wire estimates to BLD, BLBD and DONE, so the extracted
-column carries both the drawn and the estimated load.
+These are from `signoff run signoff/dummy_column.toml` and `signoff run signoff/sense_amp.toml` in CI on
+commit 5eba89d. The dummy_write bench adds no wire estimate of its own to BLD, BLBD and DONE, which carry
+their drawn wire.
 
 ## Planted fault
 
 `tests/faults/latch_width.patch` draws the left NMOS of the latch 0.84 um wide, not 1.0 um, as a slip in the
 size table would. The `[[fault]]` entry in `signoff/sense_amp.toml` rebuilds the GDS from the patched script
 and needs LVS to fail, which it does.
+
+Two circuit faults change the layout script and the netlist alike, so LVS still matches and a simulated row
+must catch them (CI on commit 5eba89d).
+
+- `tests/faults/write_done_unprecharged.patch` leaves out the precharge device of the write-done line. The
+  dummy column's write_done_after_flip row fails at all three corners, WDONE 61 to 65 ps before the flip.
+- `tests/faults/sense_enable_driver_width.patch` draws the SAE driver's PMOS 1.0 um wide, not 4.0 um. The
+  model's read REQ to ACK, a row of signoff/seltide.toml, reaches 6.01 ns at ss_cold.
 
 ## Design notes
 
