@@ -135,6 +135,11 @@ def write_time(corner):
     return corner.write_input + corner.write_word_line + corner.flip + corner.write_acknowledge
 
 
+def timing_margin(split_volts, offset_sigma):
+    """Split at SAE beyond the split needed at CHAIN_SIGMAS of sense offset."""
+    return split_volts - CHAIN_SIGMAS * offset_sigma
+
+
 # FAILURE PROBABILITY
 
 def tail_log10(sigmas):

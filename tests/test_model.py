@@ -274,6 +274,17 @@ def test_chain_at_its_sizing_corner_reaches_the_needed_split():
         equations.tail_log10(3 / math.hypot(1, 3 * 0.08)), abs=0.02)
 
 
+def test_timing_margin_takes_three_offset_sigmas_from_the_split():
+    assert equations.timing_margin(0.100, 0.010) == pytest.approx(0.070)
+    assert equations.timing_margin(0.020, 0.010) == pytest.approx(-0.010)
+
+
+def test_chain_at_its_sizing_corner_has_no_margin():
+    sizing = corner()
+    result = equations.chain(sizing, sizing)
+    assert equations.timing_margin(result["split"], sizing.offset_sigma) == pytest.approx(0, abs=3e-4)
+
+
 def test_chain_with_faster_gates_leaves_less_split():
     sizing = corner()
     faster = equations.chain(corner(gate=35e-12), sizing)

@@ -90,7 +90,8 @@ times, the split at SAE and the read-failure probability, and compares a delay c
   bitline's capacitance over the read swing, and I the cell's read current against bitline and word-line
   level (model/bitline.sp). The word line's waveform comes from the stages bench and the threshold from
   the thresholds bench.
-- The split at SAE is the same equation on the data bitline, up to the time SAE rises.
+- The split at SAE is the same equation on the data bitline, up to the time SAE rises. The timing margin is
+  that split less three sigma of the amplifier's offset.
 - A write is input, row driver, the dummy cell's flip seen on the write-done line, and WDONE to the ACK pin.
 - Mismatch comes from 10 samples of each of the read-path, sense-offset and bitline benches. A bit reads
   wrong when the split and the offset sum below zero, so its probability is Q(split / sqrt(sigma_split^2 +

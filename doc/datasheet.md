@@ -225,6 +225,7 @@ model, the whole macro's are extracted core.
 | Data and dummy bitline capacitance (fF) | 28.3, 25.4 | 25.7, 26.2 | 29.0, 24.8 | 24.0, 24.8 | 29.6, 26.5 |
 | Cell read current at VDD (uA) | 130.9 | 93.5 | 163.3 | 134.3 | 71.8 |
 | Split at SAE, model (mV) | 1783 | 1619 | 1916 | 1620 | 1498 |
+| Timing margin, the model's split less three offset sigmas (mV) | 1745 | 1581 | 1879 | 1583 | 1460 |
 | Split at SAE, read-path samples, mean and sigma (mV) | 1750, 6.4 | 1604, 2.1 | 1863, 11.6 | 1609, 1.5 | 1448, 38.7 |
 | Sense offset sigma, 10 samples (mV) | 12.6 | 12.6 | 12.4 | 12.4 | 12.6 |
 | Read failure of a word, far row 0 (log10) | -3433 | -3469 | -2761 | -3676 | -295 |
@@ -232,6 +233,7 @@ model, the whole macro's are extracted core.
 | Read failure of the whole array (log10) | -3432 | -3468 | -2760 | -3674 | -294 |
 | Delay chain read REQ to ACK (ns) | 1.92 | 3.15 | 1.44 | 2.82 | 2.37 |
 | Delay chain split at SAE (mV) | 49.8 | 37.9 | 54.1 | 48.6 | 18.0 |
+| Delay chain timing margin (mV) | 11.9 | 0.0 | 16.9 | 11.5 | -19.8 |
 | Delay chain read failure of a bit (log10) | -4.07 | -2.68 | -4.84 | -4.02 | -1.10 |
 | Delay chain read failure of the array (log10) | -1.66 | -0.38 | -2.43 | -1.61 | -0.00 |
 | Seltide's read time over the chain's | 1.39 | 1.34 | 1.43 | 1.34 | 1.39 |
