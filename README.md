@@ -107,7 +107,7 @@ times, the split at SAE and the read-failure probability, and compares a delay c
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit 5eba89d with an empty HOME (the run named
+Every figure below is from `.ci/run` on a fresh clone of commit c9e3e0c with an empty HOME (the run named
 "CI" here). The dummy column and the sense amplifier are simulated from their extracted layouts (Magic, C
 only) in every bench that holds them, and every other block from its schematic with the kit's transistors,
 junction areas and estimated wire loads. The pattern, startup, hold and dummy_write benches run at each of
@@ -150,13 +150,13 @@ bench in CI), so A5's crowbar current is gone.
 
 Per corner, from the pattern bench in CI:
 
-| Corner | Read ACK (ns) | Write ACK (ns) | Flip margin (ns) | Split at SAE (mV) | Read energy (pJ) | VDDP droop (%) | CPU of the four processes (s) |
+| Corner | Read ACK (ns) | Write ACK (ns) | Flip margin (ns) | Split at SAE (mV) | Read energy (pJ) | VDDP droop (%) | CPU of the four processes, checkerboard then inverse, rows 0 to 7 first (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.67 | 1.31 | 0.48 | 1760 | 10.09 | 1.86 | 520, 469, 513, 443 |
-| ss_cold | 4.18 | 1.99 | 0.78 | 1599 | 8.01 | 1.51 | 563, 512, 523, 594 |
-| ff_hot | 2.07 | 1.03 | 0.36 | 1898 | 13.32 | 4.07 | 451, 524, 564, 525 |
-| sf_cold | 3.73 | 1.73 | 0.69 | 1600 | 7.84 | 1.58 | 545, 485, 666, 575 |
-| fs_hot | 3.30 | 1.70 | 0.61 | 1492 | 8.67 | 2.00 | 531, 468, 546, 506 |
+| tt | 2.67 | 1.31 | 0.48 | 1760 | 10.09 | 1.86 | 558, 583, 640, 604 |
+| ss_cold | 4.18 | 1.99 | 0.78 | 1599 | 8.01 | 1.51 | 607, 530, 593, 531 |
+| ff_hot | 2.07 | 1.03 | 0.36 | 1898 | 13.32 | 4.07 | 598, 537, 564, 485 |
+| sf_cold | 3.73 | 1.73 | 0.69 | 1600 | 7.84 | 1.58 | 657, 603, 692, 608 |
+| fs_hot | 3.30 | 1.70 | 0.61 | 1492 | 8.67 | 2.00 | 554, 494, 544, 494 |
 
 At tt the worst read splits into 5.50 pJ from the core supply (periphery and bitline restore), 2.71 pJ from
 the sense amplifiers and 1.88 pJ from io. Every read bitline still swings fully, which is where most of the
@@ -210,19 +210,19 @@ sigma, 10.6 mV at ss, 125 C. Corner crossings gives the tables and says how each
 
 ## Run time
 
-The CI run above took 89 minutes of wall time on 8 cores, against the 30 minutes aimed at. The run on
-c42fd0f without the model took 64.5 minutes.
+The CI run above took 100 minutes of wall time on 8 cores, against the 30 minutes aimed at, and the 120
+that bound it. The same circuits took 89 minutes in a run on 5eba89d a little earlier, and 64.5 minutes on
+c42fd0f without the model.
 
-- The pattern bench runs each pass as two processes of eight rows, four a corner. Each process takes 7.4 to
-  11.1 minutes of CPU (listed per corner above) and 2.66 GB, almost all of it per-device copies of the kit's
+- The pattern bench runs each pass as two processes of eight rows, four a corner. Each process takes 8.1 to
+  11.5 minutes of CPU (listed per corner above) and 2.66 GB, almost all of it per-device copies of the kit's
   models, and starts from the array's initial state without an operating point.
 - `.ci/run` runs four sign-off jobs at once, and the pattern processes of every corner share five memory
   slots with the model's whole-macro runs, so at most seven runs of the whole macro (about 18 GB) are held in
-  the 24 GB at once. The pattern bench took the first 35 minutes with only those five processes busy.
+  the 24 GB at once. The pattern bench took the first 40 minutes with only those five processes busy.
 - The five start-up runs (about 9 to 11 minutes of CPU each), standby, the mismatch samples and the model
-  bench took the next 40 minutes. The model bench takes 11 to 15 minutes of CPU a corner (660 to 926 s, of
-  which its whole-macro write and read is about 90 s). Its planted fault runs it again at every corner, which
-  took the last 13 minutes.
+  bench took the rest of the 83 minutes of the specification's rows. The model bench takes 11 to 18 minutes
+  of CPU a corner (650 to 1061 s, of which its whole-macro write and read is about 90 s). Its planted fault runs it again at every corner, which took the last 16 minutes.
 - The pattern bench alone is 167 minutes of CPU, so even perfect packing on 8 cores would not reach 30
   minutes without fewer or shorter whole-macro runs.
 

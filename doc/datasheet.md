@@ -11,8 +11,8 @@ Each figure below names the run that made it and its source.
 
 | Run | What it is |
 |---|---|
-| CI | `.ci/run` on a fresh clone of commit 5eba89d, the whole sign-off of every configuration, with the model bench and the three planted faults |
-| Crossings | `make corners` at the corner crossings outside CI on commit c42fd0f, whose circuits are those of 5eba89d (Corner crossings) |
+| CI | `.ci/run` on a fresh clone of commit c9e3e0c, the whole sign-off of every configuration, with the model bench and the three planted faults |
+| Crossings | `make corners` at the corner crossings outside CI on commit c42fd0f, whose circuits are those of c9e3e0c (Corner crossings) |
 
 | Source | Meaning |
 |---|---|

@@ -85,7 +85,7 @@ SA and SAB carry 7.75 fF and 7.71 fF of extracted wiring, and the couplings of o
 images on the other within 1% for SAE, SAEB, ISOB, TAIL, VDD and VSS. With mismatch off, the sense_offset
 bench gives the extracted amplifier an offset of -1.27 mV at tt, -0.99 mV at ss_cold and -1.50 mV at
 ff_hot (`signoff sim signoff/sense_amp.toml sense_offset --corner C --samples 0`). Over the 50 mismatch
-samples of the sign-off row the offset sigma is 10.3 mV extracted (CI on commit 5eba89d).
+samples of the sign-off row the offset sigma is 10.3 mV extracted (CI on commit c9e3e0c).
 
 ## Sign-off
 
@@ -99,7 +99,7 @@ samples of the sign-off row the offset sigma is 10.3 mV extracted (CI on commit 
 | sense_amp | offset sigma, 50 mismatch samples at tt (sense_offset, extracted) | 10.3 mV (at most 15 mV) |
 
 These are from `signoff run signoff/dummy_column.toml` and `signoff run signoff/sense_amp.toml` in CI on
-commit 5eba89d. The dummy_write bench adds no wire estimate of its own to BLD, BLBD and DONE, which carry
+commit c9e3e0c. The dummy_write bench adds no wire estimate of its own to BLD, BLBD and DONE, which carry
 their drawn wire.
 
 ## Planted fault
@@ -109,7 +109,7 @@ size table would. The `[[fault]]` entry in `signoff/sense_amp.toml` rebuilds the
 and needs LVS to fail, which it does.
 
 Two circuit faults change the layout script and the netlist alike, so LVS still matches and a simulated row
-must catch them (CI on commit 5eba89d).
+must catch them (CI on commit c9e3e0c).
 
 - `tests/faults/write_done_unprecharged.patch` leaves out the precharge device of the write-done line. The
   dummy column's write_done_after_flip row fails at all three corners, WDONE 61 to 65 ps before the flip.
