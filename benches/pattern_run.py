@@ -77,20 +77,32 @@ def start(folder, name, deck):
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(master)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    (folder / "deck.sp").write_text(deck)
+    write_deck(folder, deck)
     log = open(folder / "run.log", "w")
     return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
 
 
-def check(folder, process):
+def write_deck(folder, deck):
+    """A run folder with its deck and the ngspice settings of every run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / "deck.sp").write_text(deck)
+
+
+def checked_log(folder, returncode):
+    """The log of a finished ngspice run. A non-zero exit or any error line fails the run."""
     text = (folder / "run.log").read_text(errors="replace")
-    if process.returncode != 0:
-        raise RunError(f"ngspice exited with {process.returncode} in {folder}")
+    if returncode != 0:
+        raise RunError(f"ngspice exited with {returncode} in {folder}")
     errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if errors:
         raise RunError(f"ngspice reported an error in {folder}: {errors[0].strip()}")
+    return text
+
+
+def check(folder, process):
+    checked_log(folder, process.returncode)
     raw = folder / "pattern.raw"
     if not raw.is_file():
         raise RunError(f"no pattern.raw in {folder}")

@@ -67,34 +67,40 @@ READ_NAMES = ("v(req)", "v(wlen)", "v(wl0)", "v(wl15)", "v(blbd)", "v(bl)", "v(b
               "v(t)", "v(f)")
 
 
+def access_edges(wave, vdd, word):
+    """REQ, WLEN and the word line, each at half supply and each after the one before."""
+    half = vdd / 2
+    request = edge(wave, "v(req)", half, True, 0.0)
+    enable = edge(wave, "v(wlen)", half, True, request)
+    return request, enable, edge(wave, word, half, True, enable)
+
+
+def read_stages_to_sense(wave, vdd, word):
+    """REQ to WLEN, WLEN to the word line and its waveform, for a read whose later stages are not needed."""
+    request, enable, opened = access_edges(wave, vdd, word)
+    return {"input": enable - request, "word_line": opened - enable,
+            "word": word_waveform(wave, word, vdd, enable)}
+
+
 def read_stages(wave, vdd, trigger_threshold, word):
     """Stage delays of one read on the stages bench."""
     half = vdd / 2
-    found = read_stages_to_sense(wave, vdd, word)
-    opened = edge(wave, word, half, True, 0.0)
+    request, enable, opened = access_edges(wave, vdd, word)
     triggered = edge(wave, "v(blbd)", trigger_threshold, False, opened)
     sense = edge(wave, "v(sae)", half, True, triggered)
     # The rail of the bit read falls. The other stays in the spacer.
     rail = min(falling_or_never(wave, name, half, sense) for name in ("v(t)", "v(f)"))
     if rail == float("inf"):
         raise MeasureError("neither rail falls after SAE")
-    found.update({
+    return {
+        "input": enable - request,
+        "word_line": opened - enable,
+        "word": word_waveform(wave, word, vdd, enable),
         "dummy": triggered - opened,
         "trigger": sense - triggered,
         "sense": rail - sense,
         "split": abs(value_at(wave, "v(blb)", sense) - value_at(wave, "v(bl)", sense)),
-    })
-    return found
-
-
-def read_stages_to_sense(wave, vdd, word):
-    """REQ to WLEN, WLEN to the word line and its waveform, for a read whose later stages are not needed."""
-    half = vdd / 2
-    request = edge(wave, "v(req)", half, True, 0.0)
-    enable = edge(wave, "v(wlen)", half, True, request)
-    opened = edge(wave, word, half, True, enable)
-    return {"input": enable - request, "word_line": opened - enable,
-            "word": word_waveform(wave, word, vdd, enable)}
+    }
 
 
 def falling_or_never(wave, name, level, after):
@@ -109,9 +115,7 @@ WRITE_NAMES = ("v(req)", "v(wlen)", "v(wl0)", "v(det)", "v(ack)")
 
 def write_stages(wave, vdd):
     half = vdd / 2
-    request = edge(wave, "v(req)", half, True, 0.0)
-    enable = edge(wave, "v(wlen)", half, True, request)
-    opened = edge(wave, "v(wl0)", half, True, enable)
+    request, enable, opened = access_edges(wave, vdd, "v(wl0)")
     detected = edge(wave, "v(det)", half, True, opened)
     acknowledged = edge(wave, "v(ack)", half, True, detected)
     return {

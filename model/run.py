@@ -95,19 +95,11 @@ def limits_corner(name):
 
 def simulate(folder, text):
     """Runs a deck in its own folder and gives its log. Any ngspice error fails the run."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(pattern_run.SPICE_INIT)
-    (folder / "deck.sp").write_text(text)
+    pattern_run.write_deck(folder, text)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise RunError(f"ngspice exited with {result.returncode} in {folder}")
-    errors = [line for line in log_text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if errors:
-        raise RunError(f"ngspice reported an error in {folder}: {errors[0].strip()}")
-    return log_text
+    return pattern_run.checked_log(folder, result.returncode)
 
 
 class Blocks:
@@ -149,14 +141,17 @@ class Blocks:
                               deck(template, header, self.netlist)))
         return found
 
+    def far_read(self):
+        """The stages bench's read of row 0, with the gate chain that runs beside it."""
+        return measure.waves(self.folder / "stages" / "stages_read_row0.raw",
+                             measure.READ_NAMES + measure.GATE_NAMES)
+
     def chain_sizing(self, logs):
         """The figures that size the delay chain. The rest of the corner is left unknown."""
         vdd = self.vdd
-        stages = self.folder / "stages"
-        read = measure.read_stages_to_sense(
-            measure.waves(stages / "stages_read_row0.raw", measure.READ_NAMES), vdd, "v(wl0)")
-        gate = measure.gate_delay(measure.waves(stages / "stages_read_row0.raw",
-                                                ("v(req)",) + measure.GATE_NAMES), vdd)
+        far = self.far_read()
+        read = measure.read_stages_to_sense(far, vdd, "v(wl0)")
+        gate = measure.gate_delay(far, vdd)
         bitline_wave = measure.waves(self.folder / "bitline" / "bitline.raw", measure.BITLINE_NAMES)
         offsets = [measure.printed(logs[f"sense_offset_sample_{seed}"], "offset_mv") * 1e-3
                    for seed in range(1, SAMPLES + 1)]
@@ -175,14 +170,13 @@ class Blocks:
         vdd = self.vdd
         threshold = measure.printed(logs["thresholds"], "trigger_threshold_v")
         stages = self.folder / "stages"
-        read_far = measure.read_stages(measure.waves(stages / "stages_read_row0.raw", measure.READ_NAMES),
-                                       vdd, threshold, "v(wl0)")
+        far = self.far_read()
+        read_far = measure.read_stages(far, vdd, threshold, "v(wl0)")
         read_near = measure.read_stages(measure.waves(stages / "stages_read_row15.raw",
                                                       measure.READ_NAMES), vdd, threshold, "v(wl15)")
         write = measure.write_stages(measure.waves(stages / "stages_write_row0.raw", measure.WRITE_NAMES),
                                      vdd)
-        gate = measure.gate_delay(measure.waves(stages / "stages_read_row0.raw",
-                                                ("v(req)",) + measure.GATE_NAMES), vdd)
+        gate = measure.gate_delay(far, vdd)
         completion = measure.completion_stages(
             measure.waves(self.folder / "completion" / "completion.raw", measure.COMPLETION_NAMES), vdd)
         bitline_wave = measure.waves(self.folder / "bitline" / "bitline.raw", measure.BITLINE_NAMES)
