@@ -25,6 +25,14 @@ Vdrive vdrive 0 {vdd}
 .param t_idle = 12u
 .param t_stop = {t_write+t_hold+t_gap+t_idle}
 
+* LOADS
+* SAE gate load of one amplifier, its tail and two output precharge devices.
+.param sae_gate = 3f
+* Access gates of one absent data cell on a word line.
+.param access_gates = 3f
+* Bitline wire of the 16 rows, as in the array netlist.
+.param bitline_wire = 11f
+
 * DRIVERS
 * PD high, then low for ready. RW high for the read and low for the write. SELECT is active low, as a
 * predecoder line, and opens row 0 for both accesses.
@@ -40,25 +48,22 @@ xdrive_req req_ramp 0 0 vdrive vdrive req sky130_fd_sc_hd__buf_2
 xdrive_select select_ramp 0 0 vdrive vdrive select sky130_fd_sc_hd__buf_2
 
 * IO
-* Address and the other data inputs sit low. D0 is high, so the write stores 1. The other rails sit in
-* the spacer, so only Q0 moves.
+* Address and the other data inputs sit low. D0 is high, so the write stores 1.
 xio req rw 0 0 0 0 vddio 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pd
 + req_in rw_in a0_in a1_in a2_in a3_in d0_in d1_in d2_in d3_in d4_in d5_in d6_in d7_in
-+ d8_in d9_in d10_in d11_in d12_in d13_in d14_in d15_in pd_in
-+ f vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio ackb
-+ q q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ack vddio 0 io
++ d8_in d9_in d10_in d11_in d12_in d13_in d14_in d15_in pd_in pdb ackb ack vddio 0 io
 
 * HEADERS
 xperiphery_header pd_in vdd vddp power_switch
 xsense_header pd_in vdds vddsp power_switch
 
 * SEQUENCER
-xsequencer req_in rw_in pd_in rdone det bld blbd pcb rst wlen we rdenb wdone ackb vdd 0 sequencer
+xsequencer req_in rw_in pd_in rdone det bld restored pcb rst wlen we rdenb wdone ackb vdd 0 sequencer
 
 * ROW DECODER
 * Row 0 is selected by the low lines L0 and H0. The other predecoder lines stay high, so their rows
 * are held low by their own drivers.
-xrows select vddp vddp vddp select vddp vddp vddp wlen off wdone pd_in
+xrows select vddp vddp vddp select vddp vddp vddp off wdone pd_in
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
 
 * DATA COLUMN
@@ -79,15 +84,15 @@ xcell12 wl12 bl blb vdda 0 bitcell
 xcell13 wl13 bl blb vdda 0 bitcell
 xcell14 wl14 bl blb vdda 0 bitcell
 xcell15 wl15 bl blb vdda 0 bitcell
-xcolumn pcb we sae isob d0_in bl blb t f vddp vddsp 0 column
+xcolumn pcb we sae pdb d0_in bl blb done q vddp vddsp vddio 0 column
 
 * DUMMY COLUMN
 xdummy wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bld blbd pcb rst we rdenb sae isob off det done vddp vdda 0 dummy_column
++ bld blbd0 blbd1 blbd2 blbd3 pcb rst we rdenb wlen sae off det write_done restored vddp vdda 0 dummy_column
 
 * COMPLETION
-* Every column input takes the one data column's rails, so RDONE rises when that column is done.
-xcompletion t t t t t t t t t t t t t t t t f f f f f f f f f f f f f f f f rdone vddp 0 completion
+* Every column input takes the one data column's DONE, so RDONE rises when that column is done.
+xcompletion done done done done done done done done done done done done done done done done rdone vddp 0 completion
 
 * OUTPUT LOADS
 xload_q q 0 0 vdrive vdrive q_load sky130_fd_sc_hd__buf_2
@@ -96,41 +101,40 @@ xload_ack ack 0 0 vdrive vdrive ack_load sky130_fd_sc_hd__buf_2
 cload_ack ack 0 20f
 
 * WIRE LOADS
-* As in the macro. Each word line also carries the access gates of the 15 absent data cells, about
-* 1.5 fF a cell.
-cwire_wl0 wl0 0 32.2f
-cwire_wl1 wl1 0 32.2f
-cwire_wl2 wl2 0 32.2f
-cwire_wl3 wl3 0 32.2f
-cwire_wl4 wl4 0 32.2f
-cwire_wl5 wl5 0 32.2f
-cwire_wl6 wl6 0 32.2f
-cwire_wl7 wl7 0 32.2f
-cwire_wl8 wl8 0 32.2f
-cwire_wl9 wl9 0 32.2f
-cwire_wl10 wl10 0 32.2f
-cwire_wl11 wl11 0 32.2f
-cwire_wl12 wl12 0 32.2f
-cwire_wl13 wl13 0 32.2f
-cwire_wl14 wl14 0 32.2f
-cwire_wl15 wl15 0 32.2f
-cwire_bl bl 0 11.2f
-cwire_blb blb 0 11.2f
-cwire_off off 0 10f
-cwire_rst rst 0 6f
-cwire_wlen wlen 0 6f
-cwire_f f 0 8f
-cwire_t t 0 4f
+* As in the macro. Each word line also carries the access gates of the 15 absent data cells.
+cwire_wl0 wl0 0 {22.4f+15*access_gates}
+cwire_wl1 wl1 0 {22.4f+15*access_gates}
+cwire_wl2 wl2 0 {22.4f+15*access_gates}
+cwire_wl3 wl3 0 {22.4f+15*access_gates}
+cwire_wl4 wl4 0 {22.4f+15*access_gates}
+cwire_wl5 wl5 0 {22.4f+15*access_gates}
+cwire_wl6 wl6 0 {22.4f+15*access_gates}
+cwire_wl7 wl7 0 {22.4f+15*access_gates}
+cwire_wl8 wl8 0 {22.4f+15*access_gates}
+cwire_wl9 wl9 0 {22.4f+15*access_gates}
+cwire_wl10 wl10 0 {22.4f+15*access_gates}
+cwire_wl11 wl11 0 {22.4f+15*access_gates}
+cwire_wl12 wl12 0 {22.4f+15*access_gates}
+cwire_wl13 wl13 0 {22.4f+15*access_gates}
+cwire_wl14 wl14 0 {22.4f+15*access_gates}
+cwire_wl15 wl15 0 {22.4f+15*access_gates}
+cwire_bl bl 0 {bitline_wire}
+cwire_blb blb 0 {bitline_wire}
+cwire_off off 0 33.5f
+cwire_rst rst 0 2f
+cwire_rdenb rdenb 0 2f
+cwire_wlen wlen 0 2f
 cwire_d d0_in 0 5f
+cwire_done done 0 2.8f
+cwire_pdb pdb 0 22.4f
 
 * OTHER COLUMNS
 * Wire and the gates of the 15 absent columns, from their device areas at about 8.4 fF per um2 of gate
-* and 0.25 fF per um of edge. SAE takes a tail and four rail enables a column, ISOB two isolation gates,
-* PCB a precharge stage and WE two write driver enables.
-cload_sae sae 0 103f
-cload_isob isob 0 39f
-cload_pcb pcb 0 76f
-cload_we we 0 115f
+* and 0.25 fF per um of edge. SAE takes a tail and two output precharge gates a column, PCB a precharge
+* stage and WE two write driver enables. The 15 other amplifiers' DONE inputs are the data column's own.
+cload_sae sae 0 {22.4f+15*sae_gate}
+cload_pcb pcb 0 88f
+cload_we we 0 127f
 
 * ARRAY STATE
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
@@ -143,7 +147,7 @@ cload_we we 0 115f
 * RUN
 * The largest step is 100 ns, so each hold takes about 500 steps. Every edge of the PWL sources is a
 * breakpoint, and the step shrinks again wherever the circuit moves.
-.save v(req) v(ack) v(q) v(sae) v(wl0) v(bl) v(blb) v(bld) v(blbd) v(xcell0.q)
+.save v(req) v(ack) v(q) v(sae) v(wl0) v(bl) v(blb) v(bld) v(blbd0) v(xcell0.q)
 .save i(vcore) i(vsense) i(varray) i(vio)
 .csparam half = {vdd/2}
 .csparam tenth = {vdd/10}
@@ -218,7 +222,7 @@ if ack_write_seen * flip_seen
   print held_write_current_ua
 * The bitline that no write driver pulls floats through the hold.
   meas tran write_bl_least min v(bl) from=$&write_start to=$&write_end > /dev/null
-  meas tran write_blbd_least min v(blbd) from=$&write_start to=$&write_end > /dev/null
+  meas tran write_blbd_least min v(blbd0) from=$&write_start to=$&write_end > /dev/null
   let held_write_undriven_bl_v = write_bl_least
   let held_write_undriven_blbd_v = write_blbd_least
   print held_write_undriven_bl_v

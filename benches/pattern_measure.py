@@ -11,6 +11,8 @@ WORDS = 16
 BITS = 16
 ADDRESS_BITS = 4
 HYSTERESIS = 0.05  # share of supply an edge must fall back before it counts again
+RESTORED = 0.02  # share of supply under VDD within which a bitline counts as restored
+SEGMENTS = 4
 INCOMPLETE_ERRORS = BITS  # an incomplete handshake counts a whole word
 SUPPLIES = (("core", "i(vcore)"), ("array", "i(varray)"),
             ("sense", "i(vsense)"), ("io", "i(vio)"))
@@ -100,11 +102,24 @@ def vector_names():
     names = ["time", "v(req)", "v(ack)", "v(rw)", "v(pd)"]
     names += [f"v(a{bit})" for bit in range(ADDRESS_BITS)]
     names += [f"v({pin}{bit})" for pin in ("d", "q") for bit in range(BITS)]
-    names += [f"v(xdut.{net})" for net in ("sae", "wdone", "rdone", "bld", "blbd", "vddp")]
+    names += [f"v(xdut.{net})" for net in ("sae", "wdone", "rdone", "off", "bld", "vddp")]
+    names += segment_names()
     names += [f"v(xdut.wl{row})" for row in range(WORDS)]
     names += [f"v(xdut.{side}{column})" for side in ("bl", "blb") for column in range(BITS)]
     names += [current for _, current in SUPPLIES]
     return names
+
+
+def segment_names():
+    return [f"v(xdut.blbd{segment})" for segment in range(SEGMENTS)]
+
+
+def input_names():
+    return ["v(rw)"] + [f"v(a{bit})" for bit in range(ADDRESS_BITS)] + [f"v(d{bit})" for bit in range(BITS)]
+
+
+def bitline_names():
+    return [f"v(xdut.{side}{column})" for side in ("bl", "blb") for column in range(BITS)]
 
 
 def cell_names():
@@ -231,6 +246,7 @@ class Handshake:
         self.req = req
         self.end = end
         self.ack = None
+        self.req_fall = None
         self.ack_fall = None
         self.read = False
         self.address = 0
@@ -248,6 +264,7 @@ class Handshake:
 
 def find_handshakes(waves):
     reqs = waves.rises("v(req)")
+    req_falls = waves.falls("v(req)")
     ack_rises = waves.rises("v(ack)")
     ack_falls = waves.falls("v(ack)")
     ends = list(reqs[1:]) + [float(waves.time[-1])]
@@ -255,6 +272,7 @@ def find_handshakes(waves):
     for number, (req, end) in enumerate(zip(reqs, ends)):
         shake = Handshake(number, float(req), float(end))
         shake.ack = first_in(ack_rises, shake.req, shake.end)
+        shake.req_fall = first_in(req_falls, shake.req, shake.end)
         if shake.ack is not None:
             shake.ack_fall = first_in(ack_falls, shake.ack, shake.end)
             extra = count_in(ack_rises, shake.ack, shake.end) - 1
@@ -340,8 +358,13 @@ def measure(waves):
 
     # SENSE
     sae_rises = waves.rises("v(xdut.sae)")
+    off_rises = waves.rises("v(xdut.off)")
     splits = []
     lows = []
+    segment_lows = []
+    swings = []
+    loops = []
+    drops = []
     late_sense = 0
     for shake in reads:
         sae = first_in(sae_rises, shake.req, shake.end)
@@ -357,20 +380,50 @@ def measure(waves):
                             - waves.at(f"v(xdut.blb{column})", sae)) for column in range(BITS)) * 1e3
             if splits is not None:
                 splits.append(split)
-        low = min(waves.lowest(f"v(xdut.{side}{column})", shake.req, shake.end)
-                  for side in ("bl", "blb") for column in range(BITS))
+        low = min(waves.lowest(name, shake.req, shake.end) for name in bitline_names())
         lows.append(low)
+        segment_lows.append(min(waves.lowest(name, shake.req, shake.end) for name in segment_names()))
+        # WORD-LINE OFF
+        # From OFF, the trigger's word-line-off output, to the addressed word line under half supply
+        line = f"v(xdut.wl{shake.address})"
+        off = first_in(off_rises, shake.req, shake.end)
+        line_down = None if off is None else first_in(waves.falls(line), off, shake.end)
+        if line_down is None:
+            loops = None
+            unmeasured.setdefault("off_to_word_line_fall_ns", f"handshake {shake.number} read has no OFF "
+                                                              "rise and word-line fall after it")
+        else:
+            swings.append(waves.vdd - min(waves.at(name, line_down) for name in bitline_names()))
+            drops.append((waves.vdd - min(waves.at(name, off) for name in bitline_names())) * 1e3)
+            if loops is not None:
+                loops.append((line_down - off) * 1e9)
         note(f"read handshake {shake.number} address {shake.address} word {word_text(shake.expected)}, "
              f"least split at SAE {'none' if split is None else f'{split:.1f} mV'}, "
              f"least bitline {low:.4f} V")
     if splits is not None:
         keep(figures, unmeasured, "bitline_split_mv", min, splits, "no read")
     keep(figures, unmeasured, "bitline_min_v", min, lows, "no read")
+    keep(figures, unmeasured, "dummy_min_v", min, segment_lows, "no read")
+    if loops is not None:
+        keep(figures, unmeasured, "off_to_word_line_fall_ns", max, loops, "no read")
+        keep(figures, unmeasured, "swing_at_word_line_fall_v", max, swings, "no read")
+        keep(figures, unmeasured, "bitline_drop_at_off_mv", max, drops, "no read")
+
+    # RETURN TO ZERO AND CYCLE
+    for kind, group in (("read", reads), ("write", writes)):
+        returns = [(shake.ack_fall - shake.req_fall) * 1e9 for shake in group if shake.complete]
+        cycles = [(shake.ack_fall - shake.req) * 1e9 for shake in group if shake.complete]
+        keep(figures, unmeasured, f"{kind}_return_ns", max, returns, f"no complete {kind}")
+        keep(figures, unmeasured, f"{kind}_cycle_ns", max, cycles, f"no complete {kind}")
 
     # ENERGY
+    # A read's window opens at the previous ACK fall, where its own RW, A and D change, and closes at the end of
+    # its own return to zero: ACK's fall, or later the restore of every data bitline and dummy segment to
+    # within 2 % of VDD, but no later than the first change of the next access's inputs.
     energies = []
     for shake in reads:
-        parts = {part: -waves.vdd * waves.integral(current, shake.req, shake.end) * 1e12
+        start, end = energy_window(waves, shakes, shake)
+        parts = {part: -waves.vdd * waves.integral(current, start, end) * 1e12
                  for part, current in SUPPLIES}
         energies.append((sum(parts.values()), shake, parts))
     worst = None
@@ -378,7 +431,8 @@ def measure(waves):
         total, costly, worst = max(energies, key=lambda energy: energy[0])
         figures["read_energy_pj"] = total
         note(f"handshake {costly.number} read of address {costly.address} word "
-             f"{word_text(costly.expected)} draws the most energy, {total:.3f} pJ")
+             f"{word_text(costly.expected)} draws the most energy, {total:.3f} pJ, "
+             + ", ".join(f"{part} {worst[part]:.3f}" for part, _ in SUPPLIES))
     else:
         unmeasured["read_energy_pj"] = "no read"
 
@@ -419,6 +473,30 @@ def flip_margins(waves, writes):
     return margins, "no write had a cell to flip"
 
 
+def energy_window(waves, shakes, shake):
+    """Start and end of a handshake's energy window."""
+    start = 0.0
+    for other in shakes:
+        if other.number < shake.number and other.ack_fall is not None:
+            start = max(start, other.ack_fall)
+    if shake.ack_fall is None:
+        return start, shake.end
+    level = waves.vdd * (1 - RESTORED)
+    restored = shake.ack_fall
+    for name in bitline_names() + segment_names():
+        time, values = waves.window(name, shake.req, shake.end)
+        low = np.flatnonzero(values < level)
+        if low.size and low[-1] + 1 < time.size:
+            restored = max(restored, float(time[low[-1] + 1]))
+        elif low.size:
+            restored = shake.end
+    # The next access's RW, A and D change after ACK falls, and their toggles are that access's.
+    following = [first_in(waves.edges(name, rising), shake.ack_fall, shake.end)
+                 for name in input_names() for rising in (True, False)]
+    following = [time for time in following if time is not None]
+    return start, min([restored, shake.end] + following)
+
+
 def review(waves, figures, unmeasured, shakes, reads, writes, sae_rises, late_sense):
     wdone_rises = waves.rises("v(xdut.wdone)")
     early = 0
@@ -439,7 +517,7 @@ def review(waves, figures, unmeasured, shakes, reads, writes, sae_rises, late_se
             blbd = None
             unmeasured["blbd_at_wdone_v"] = f"handshake {shake.number} write has no WDONE rise"
         elif blbd is not None:
-            blbd.append(float(np.min(waves.at("v(xdut.blbd)", done))))
+            blbd.append(min(float(np.min(waves.at(name, done))) for name in segment_names()))
         rdone_peaks.append(waves.highest("v(xdut.rdone)", shake.req, shake.end))
         q_dips.append(max(waves.vdd - waves.lowest(f"v(q{bit})", shake.req, shake.end)
                           for bit in range(BITS)))
@@ -472,8 +550,10 @@ def review(waves, figures, unmeasured, shakes, reads, writes, sae_rises, late_se
 ADDED = ("bit_errors", "wdone_early_pulses", "sae_write_pulses", "ack_before_sae", "handshakes",
          "incomplete_handshakes")
 HIGHEST = ("level_error_pct", "read_ack_ns", "write_ack_ns", "read_energy_pj",
-           "rdone_write_peak_pct", "q_write_dip_pct", "rdone_overshoot_mv", "vddp_droop_pct")
-LOWEST = ("write_flip_margin_ns", "bitline_split_mv", "blbd_at_wdone_v", "bitline_min_v")
+           "rdone_write_peak_pct", "q_write_dip_pct", "rdone_overshoot_mv", "vddp_droop_pct",
+           "off_to_word_line_fall_ns", "swing_at_word_line_fall_v", "bitline_drop_at_off_mv",
+           "read_return_ns", "write_return_ns", "read_cycle_ns", "write_cycle_ns")
+LOWEST = ("write_flip_margin_ns", "bitline_split_mv", "blbd_at_wdone_v", "bitline_min_v", "dummy_min_v")
 
 
 def merge(runs):

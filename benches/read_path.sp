@@ -22,6 +22,14 @@ Vdrive vdrive 0 {vdd}
 * STORED is the bit in row 0. The control section reads with 0 first, then with 1.
 .param stored = 0
 
+* LOADS
+* SAE gate load of one amplifier, its tail and two output precharge devices.
+.param sae_gate = 3f
+* Access gates of one absent data cell on a word line.
+.param access_gates = 3f
+* Bitline wire of the 16 rows, as in the array netlist.
+.param bitline_wire = 11f
+
 * DRIVERS
 * PD high, then low for ready. RW high. SELECT is active low, as a predecoder line.
 Vpd_source pd_ramp 0 PWL(0 {vdd} {t_ready} {vdd} {t_ready+edge} 0)
@@ -34,13 +42,15 @@ xdrive_req req_ramp 0 0 vdrive vdrive req sky130_fd_sc_hd__buf_2
 xdrive_select select_ramp 0 0 vdrive vdrive select sky130_fd_sc_hd__buf_2
 * No completion tree, so RDONE stays low.
 xhold_rdone vdd 0 0 vdd vdd rdone sky130_fd_sc_hd__inv_1
+* PDB for the Q driver's clamp, as the io's power-down buffer gives it.
+xpower_down pd 0 0 vdd vdd pdb sky130_fd_sc_hd__inv_1
 
 * SEQUENCER
-xsequencer req rw pd rdone det bld blbd pcb rst wlen we rdenb wdone ackb vdd 0 sequencer
+xsequencer req rw pd rdone det bld restored pcb rst wlen we rdenb wdone ackb vdd 0 sequencer
 
 * ROW DECODER
 * Row 0 is selected by the low lines L0 and H0, and OFF ends it.
-xrows select vdd vdd vdd select vdd vdd vdd wlen off wdone pd
+xrows select vdd vdd vdd select vdd vdd vdd off wdone pd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * DATA COLUMN
@@ -60,48 +70,48 @@ xcell12 wl12 bl blb vdda 0 bitcell
 xcell13 wl13 bl blb vdda 0 bitcell
 xcell14 wl14 bl blb vdda 0 bitcell
 xcell15 wl15 bl blb vdda 0 bitcell
-xcolumn pcb we sae isob 0 bl blb t f vdd vdds 0 column
+xcolumn pcb we sae pdb 0 bl blb done q vdd vdds vdd 0 column
 
 * DUMMY COLUMN
 xdummy wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bld blbd pcb rst we rdenb sae isob off det done vdd vdda 0 dummy_column
++ bld blbd0 blbd1 blbd2 blbd3 pcb rst we rdenb wlen sae off det write_done restored vdd vdda 0 dummy_column
 
 * WIRE LOADS
-* As in the macro. Each word line also carries the access gates of the 15 absent data cells, about
-* 1.5 fF a cell.
-cwire_wl0 wl0 0 32.2f
-cwire_wl1 wl1 0 32.2f
-cwire_wl2 wl2 0 32.2f
-cwire_wl3 wl3 0 32.2f
-cwire_wl4 wl4 0 32.2f
-cwire_wl5 wl5 0 32.2f
-cwire_wl6 wl6 0 32.2f
-cwire_wl7 wl7 0 32.2f
-cwire_wl8 wl8 0 32.2f
-cwire_wl9 wl9 0 32.2f
-cwire_wl10 wl10 0 32.2f
-cwire_wl11 wl11 0 32.2f
-cwire_wl12 wl12 0 32.2f
-cwire_wl13 wl13 0 32.2f
-cwire_wl14 wl14 0 32.2f
-cwire_wl15 wl15 0 32.2f
-cwire_bl bl 0 11.2f
-cwire_blb blb 0 11.2f
-cwire_off off 0 10f
-cwire_rst rst 0 6f
-cwire_wlen wlen 0 6f
-* The rails see one completion NAND input each and their wire.
-cwire_f f 0 10f
-cwire_t t 0 6f
+* As in the macro. Each word line also carries the access gates of the 15 absent data cells.
+cwire_wl0 wl0 0 {22.4f+15*access_gates}
+cwire_wl1 wl1 0 {22.4f+15*access_gates}
+cwire_wl2 wl2 0 {22.4f+15*access_gates}
+cwire_wl3 wl3 0 {22.4f+15*access_gates}
+cwire_wl4 wl4 0 {22.4f+15*access_gates}
+cwire_wl5 wl5 0 {22.4f+15*access_gates}
+cwire_wl6 wl6 0 {22.4f+15*access_gates}
+cwire_wl7 wl7 0 {22.4f+15*access_gates}
+cwire_wl8 wl8 0 {22.4f+15*access_gates}
+cwire_wl9 wl9 0 {22.4f+15*access_gates}
+cwire_wl10 wl10 0 {22.4f+15*access_gates}
+cwire_wl11 wl11 0 {22.4f+15*access_gates}
+cwire_wl12 wl12 0 {22.4f+15*access_gates}
+cwire_wl13 wl13 0 {22.4f+15*access_gates}
+cwire_wl14 wl14 0 {22.4f+15*access_gates}
+cwire_wl15 wl15 0 {22.4f+15*access_gates}
+cwire_bl bl 0 {bitline_wire}
+cwire_blb blb 0 {bitline_wire}
+cwire_off off 0 33.5f
+cwire_rst rst 0 2f
+cwire_rdenb rdenb 0 2f
+cwire_wlen wlen 0 2f
+* DONE sees one C-element input, about 4 fF of gates, and its wire. Q sees the pin's load.
+cload_done done 0 6.8f
+xload_q q 0 0 vdd vdd q_load sky130_fd_sc_hd__buf_2
+cload_q q 0 20f
 
 * OTHER COLUMNS
 * Wire and the gates of the 15 absent columns, from their device areas at about 8.4 fF per um2 of gate
-* and 0.25 fF per um of edge. SAE takes a tail and four rail enables a column, ISOB two isolation gates,
-* PCB a precharge stage and WE two write driver enables. OFF has no column load.
-cload_sae sae 0 103f
-cload_isob isob 0 39f
-cload_pcb pcb 0 76f
-cload_we we 0 115f
+* and 0.25 fF per um of edge. SAE takes a tail and two output precharge gates a column, PCB a precharge
+* stage and WE two write driver enables. OFF has no column load.
+cload_sae sae 0 {22.4f+15*sae_gate}
+cload_pcb pcb 0 88f
+cload_we we 0 127f
 
 * ARRAY STATE
 * Every other row holds the opposite bit, so the unselected cells leak onto the bitline that stays high.

@@ -1,24 +1,27 @@
 Seltide sense amplifier input offset
+* DESIGN
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * AMPLIFIER
-* Isolation is released with SAE, as ISOB is in a read.
-Xamp SAE SAE BL BLB T F VDD VSS sense_amp
+Xamp SAE BL BLB PDB DONE Q VDD VDD VSS sense_amp
 * SUPPLY
 Vsupply VDD 0 {vdd}
 Vground VSS 0 0
+Vpower PDB 0 {vdd}
 * BITLINES
-* Each side is 14 fF of wire and cells plus the 1 fF coupling capacitor, 15 fF in all.
-Cbit BL VSS 14f
-Cbit_bar BLB VSS 14f
+* Each side is 22 fF of wire and cells plus the 1 fF coupling capacitor, 23 fF and the amplifier's gate in all.
+Cbit BL VSS 22f
+Cbit_bar BLB VSS 22f
 Ccouple BL SPLIT_BL 1f
 Ccouple_bar BLB SPLIT_BLB 1f
 * SPLIT
-* After precharge, a step through the coupling capacitor lowers one bitline.
-* With the amplifier's inputs a bitline holds about 31 fF, so the step is 31 times the split.
+* After precharge, a step through the coupling capacitor lowers both bitlines by the read's common drop and one
+* of them by the split as well. A bitline holds about 25 fF, so the step is 25 times the drop.
 * The split is read back from the bitlines before SAE, so that ratio need not be exact.
 .param split_mv = 0
-.param couple = 31
-Vsplit SPLIT_BL 0 PWL(0 0 0.6n 0 0.8n {-couple*max(-split_mv,0)*1m})
-Vsplit_bar SPLIT_BLB 0 PWL(0 0 0.6n 0 0.8n {-couple*max(split_mv,0)*1m})
+.param drop_mv = 200
+.param couple = 25
+Vsplit SPLIT_BL 0 PWL(0 0 0.6n 0 0.8n {-couple*(drop_mv+max(-split_mv,0))*1m})
+Vsplit_bar SPLIT_BLB 0 PWL(0 0 0.6n 0 0.8n {-couple*(drop_mv+max(split_mv,0))*1m})
 * PRECHARGE
 Vprecharge PCB 0 PWL(0 0 0.4n 0 0.45n {vdd})
 Xprecharge BL PCB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
@@ -29,20 +32,16 @@ Xequalise BL PCB BLB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 
 Vfire FIRE 0 PWL(0 0 1.0n 0 1.05n {vdd})
 Xfire_p FIRE_B FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 Xfire_n FIRE_B FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
-Xsae_p SAE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-Xsae_n SAE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-* RAIL LOADS
-* One NAND2 input each, its other input high, plus 10 fF of wire.
-Xload_t_p1 LOAD_T T VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xload_t_p2 LOAD_T VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xload_t_n1 LOAD_T T LOAD_T_STACK VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xload_t_n2 LOAD_T_STACK VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xload_f_p1 LOAD_F F VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xload_f_p2 LOAD_F VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xload_f_n1 LOAD_F F LOAD_F_STACK VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Xload_f_n2 LOAD_F_STACK VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-Cwire_t T VSS 10f
-Cwire_f F VSS 10f
+Xsae_p SAE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+Xsae_n SAE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+Cwire_sae SAE VSS 1.4f
+* LOADS
+* DONE drives one C-element input (1.2 um gates) and 2.8 fF of wire, Q a buf_2 input and 20 fF.
+Xload_done_p LOAD_DONE DONE VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.324 as=0.324 pd=2.94 ps=2.94
+Xload_done_n LOAD_DONE DONE VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.324 as=0.324 pd=2.94 ps=2.94
+Cwire_done DONE VSS 2.8f
+Xload_q Q VSS VSS VDD VDD LOAD_Q sky130_fd_sc_hd__buf_2
+Cwire_q Q VSS 20f
 .control
 * BISECTION
 * Steps 0 and 1 check that the ends of the range read 0 and 1.
@@ -68,8 +67,8 @@ while $step < 14
   let last = length(time) - 1
   let launch = mean(time lt 0.95n) * length(time) - 1
   let measured = 1000 * (v(bl)[launch] - v(blb)[launch])
-  let rail_one = (v(t)[last] lt half) * (v(f)[last] gt half)
-  let rail_zero = (v(f)[last] lt half) * (v(t)[last] gt half)
+  let rail_one = (v(xamp.t)[last] lt half) * (v(xamp.f)[last] gt half)
+  let rail_zero = (v(xamp.f)[last] lt half) * (v(xamp.t)[last] gt half)
 * A latch still metastable at the end is read by the sign of its nodes.
   let read_one = rail_one
   if rail_one + rail_zero = 0
@@ -100,7 +99,7 @@ foreach request 0 0.5 1 1.5 2
   alterparam split_mv = $request
   reset
   tran 5p 10n
-  let both = v(vdd) - (v(t) + v(f) + abs(v(t) - v(f))) / 2
+  let both = v(vdd) - (v(xamp.t) + v(xamp.f) + abs(v(xamp.t) - v(xamp.f))) / 2
   let both_max = vecmax(both)
   if both_max > $sag
     set sag = $&both_max

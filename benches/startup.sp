@@ -108,14 +108,14 @@ cload_ack ack 0 20f
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 * Control and supply nets, to read a fault from the run alone.
 .save v(xdut.xsequencer.ready) v(xdut.vddp) v(xdut.pcb) v(xdut.wlen) v(xdut.sae) v(xdut.rdone) v(xdut.wdone) v(xdut.ackb)
-.save v(xdut.bld) v(xdut.blbd) v(xdut.we) v(xdut.det) v(xdut.done) v(xdut.rst) v(xdut.wl5) v(xdut.wl9)
+.save v(xdut.bld) v(xdut.blbd0) v(xdut.blbd1) v(xdut.blbd2) v(xdut.blbd3) v(xdut.we) v(xdut.det) v(xdut.done) v(xdut.rst) v(xdut.wl5) v(xdut.wl9)
 .save v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)
 .save v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15)
 .save v(xdut.xarray.xcell_5_0.q) v(xdut.xarray.xcell_5_1.q) v(xdut.xarray.xcell_5_2.q) v(xdut.xarray.xcell_5_3.q) v(xdut.xarray.xcell_5_4.q) v(xdut.xarray.xcell_5_5.q) v(xdut.xarray.xcell_5_6.q) v(xdut.xarray.xcell_5_7.q) v(xdut.xarray.xcell_5_8.q) v(xdut.xarray.xcell_5_9.q) v(xdut.xarray.xcell_5_10.q) v(xdut.xarray.xcell_5_11.q) v(xdut.xarray.xcell_5_12.q) v(xdut.xarray.xcell_5_13.q) v(xdut.xarray.xcell_5_14.q) v(xdut.xarray.xcell_5_15.q)
 .save v(xdut.xarray.xcell_9_0.q) v(xdut.xarray.xcell_9_1.q) v(xdut.xarray.xcell_9_2.q) v(xdut.xarray.xcell_9_3.q) v(xdut.xarray.xcell_9_4.q) v(xdut.xarray.xcell_9_5.q) v(xdut.xarray.xcell_9_6.q) v(xdut.xarray.xcell_9_7.q) v(xdut.xarray.xcell_9_8.q) v(xdut.xarray.xcell_9_9.q) v(xdut.xarray.xcell_9_10.q) v(xdut.xarray.xcell_9_11.q) v(xdut.xarray.xcell_9_12.q) v(xdut.xarray.xcell_9_13.q) v(xdut.xarray.xcell_9_14.q) v(xdut.xarray.xcell_9_15.q)
 
 * RUN
-* The run stops when DONE rises. Eight abandoned handshakes and the 3 us sleep end before 4 us.
+* The run stops when DONE rises. Eight abandoned handshakes and the 1 us sleep end before 4 us.
 * Nothing switches in the sleep, so the step may grow to 1 ns there, and no further (see MASTER).
 .csparam half={vdd/2}
 .control

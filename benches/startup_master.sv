@@ -12,7 +12,7 @@ module startup_master #(
     parameter int TIMEOUT_PS = 50000,    // wait for an ACK edge
     parameter int PULSE_PS   = 300,      // REQ rise to PD rise in the pulsed read
     parameter int WIDTH_PS   = 20000,    // PD pulse in the pulsed read
-    parameter int SLEEP_PS   = 3000000,  // PD high before the woken read
+    parameter int SLEEP_PS   = 1000000,  // PD high before the woken read
     parameter int EARLY_PS   = 1000,     // REQ rise to PD fall in the woken read
     parameter int TAIL_PS    = 2000      // last ACK fall to DONE
 ) (

@@ -1,12 +1,14 @@
 Seltide dummy column thresholds
 * COLUMN
-* Word lines low, precharge and write off, reset held so every cell rests at QB = 0.
-* BLBD, RDENB and the write-done line are forced from the bench.
+* Word lines low, precharge and write off, reset held so every cell rests at QB = 0, WLEN high as in an access.
+* The lowest segment of BLBD, RDENB and the write-done line are forced from the bench, and the other segments
+* are held high as in a read of rows 0 to 3.
 Xcolumn VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VDD BLBD_FORCED VDD VDD VSS RDENB_FORCED SAE ISOB OFF DET DONE_FORCED VDD VDD VSS dummy_column
-* The trigger is a latch, and with BLBD high and RDENB low both its states are stable. A DC sweep that
-* falls back to source stepping may land in either, so the trigger is read from a slow transient instead.
-* RDENB clears it first, then arms it, and BLBD falls at about 1 V per us.
++ VDD BLBD_FORCED VDD VDD VDD VDD VDD VSS RDENB_FORCED VDD SAE OFF DET DONE_FORCED RESTORED VDD VDD VSS dummy_column
+* The trigger line is a latch, and with BLBD high and RDENB low both its states are stable. A DC sweep that
+* falls back to source stepping may land in either, so the segment's trip point is read from a slow transient
+* instead. RDENB clears the line first, then arms it, and the segment falls at about 1 V per us. The trip
+* point is the segment's voltage when the trigger line falls.
 Venable RDENB_FORCED 0 PWL(0 {vdd} 10n {vdd} 10.1n 0)
 Vbitline BLBD_FORCED 0 PWL(0 {vdd} 20n {vdd} 2020n 0)
 Vdone DONE_FORCED 0 {vdd}
@@ -26,25 +28,25 @@ let vmax = v(vdd)
 set vmax = $&vmax
 let half = v(vdd) / 2
 set half = $&half
-* READ TRIGGER
-* TRIGGER must rise once, and after BLBD has started to fall.
+* SEGMENT TRIP POINT
+* The trigger line must fall once, and after the segment has started to fall.
 tran 1n 2040n 0 1n
-let above = v(xcolumn.trigger) gt $half
+let above = v(xcolumn.triggerb) gt $half
 let count = length(above)
 let flips = abs(above[1,count-1] - above[0,count-2])
 let crossings = mean(flips) * length(flips)
 if crossings = 1
-  meas tran trigger_time when v(xcolumn.trigger)=$half rise=1
+  meas tran trigger_time when v(xcolumn.triggerb)=$half fall=1
   if trigger_time > 2e-8
-    meas tran trigger_threshold_v find v(blbd_forced) when v(xcolumn.trigger)=$half rise=1
+    meas tran trigger_threshold_v find v(blbd_forced) when v(xcolumn.triggerb)=$half fall=1
   else
-    echo no trigger threshold, the trigger rose before BLBD fell
+    echo no trip point, the trigger line fell before the segment fell
   end
 else
-  echo no trigger threshold, TRIGGER crossed half supply $&crossings times
+  echo no trip point, the trigger line crossed half supply $&crossings times
 end
 * WRITE-DONE SENSE
-* DET falls as the write-done line rises, with BLBD high.
+* DET falls as the write-done line rises, with every segment high.
 dc vdone 0 $vmax 20m
 let above = v(det) gt $half
 let count = length(above)

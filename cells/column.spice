@@ -1,7 +1,8 @@
 * column
-* Periphery of one data column, at the bottom of its bitlines.
-.subckt column PCB WE SAE ISOB D BL BLB T F VDDP VDDS VSS
+* Periphery of one data column, at the bottom of its bitlines. The sense amplifier holds the column's rails,
+* its completion NAND and its Q driver at its foot.
+.subckt column PCB WE SAE PDB D BL BLB DONE Q VDDP VDDS VDDIO VSS
 Xprecharge PCB BL BLB VDDP precharge
 Xwrite WE D BL BLB VDDP VSS write_driver
-Xsense SAE ISOB BL BLB T F VDDS VSS sense_amp
+Xsense SAE BL BLB PDB DONE Q VDDS VDDIO VSS sense_amp
 .ends

@@ -19,8 +19,10 @@ MCON = (67, 44)
 M1 = (68, 20)
 VIA = (68, 44)
 M2 = (69, 20)
-LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5)}
-PIN = {LI: (67, 16), M1: (68, 16), M2: (69, 16)}
+VIA2 = (69, 44)
+M3 = (70, 20)
+LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5)}
+PIN = {LI: (67, 16), M1: (68, 16), M2: (69, 16), M3: (70, 16)}
 
 GRID = 0.005
 
@@ -107,7 +109,7 @@ def mos(cell, kind, x, y, width, lengths, pads, contacted=None):
     x_end = snap(cursor)
     top = y + width
     box(cell, DIFF, x, y, x_end, top)
-    if kind == "plvt":
+    if kind in ("plvt", "nlvt"):
         box(cell, LVTN, x - 0.18, y - 0.18, x_end + 0.18, top + 0.18)
     contacts = contact_positions(y, width)
     y_mid = snap(y + width / 2)
@@ -195,6 +197,13 @@ def v1(cell, x, y, track=False):
     box(cell, M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
+def v2(cell, x, y):
+    """Via from M2 to M3 with both pads, the M2 pad long along y."""
+    square(cell, VIA2, x, y, 0.2)
+    box(cell, M2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    box(cell, M3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
 def mirrored(cell, kind, x, y, width, lengths, pads, contacted=None):
     """A device and its mirror image about x = 0; the image's nodes and gates are listed as the original's."""
     original = mos(cell, kind, x, y, width, lengths, pads, contacted)
@@ -207,26 +216,27 @@ def mirrored(cell, kind, x, y, width, lengths, pads, contacted=None):
     return original, image
 
 
-def branch(cell, point, track, via_at_track=True):
+def branch(cell, point, track, via_at_track=True, width=0.26):
     """M2 drop from a contact or pad to an M1 track at the same x."""
     x, y = point
     v1(cell, x, y)
-    vwire(cell, M2, x, y, track)
+    vwire(cell, M2, x, y, track, width=width)
     if via_at_track:
         v1(cell, x, track, track=True)
 
 
-def bridge(cell, points, track):
+def bridge(cell, points, track, width=0.26):
     """Branches from every point to one M1 track, and the track across them. A branch within a via of
-    another reaches the track through the overlap of their M2."""
+    another reaches the track through the overlap of their M2. A narrower width draws the branches and
+    the track at it, for a light net."""
     placed = []
     for point in points:
         shared = any(abs(point[0] - x) < 0.33 for x in placed)
-        branch(cell, point, track, not shared)
+        branch(cell, point, track, not shared, width)
         if not shared:
             placed.append(point[0])
     xs = [point[0] for point in points]
-    hwire(cell, M1, min(xs), max(xs), track)
+    hwire(cell, M1, min(xs), max(xs), track, width=width)
     return min(xs), max(xs)
 
 

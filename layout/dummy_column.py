@@ -1,4 +1,6 @@
 """Dummy column of Seltide for sky130A."""
+import math
+
 import gdstk
 
 from draw import *  # noqa: F401,F403
@@ -8,36 +10,42 @@ from draw import *  # noqa: F401,F403
 SIZES = {
     # dummy cell
     "pull_down": (0.84, 0.15),
-    "pull_up": (0.42, 0.15),
-    "access": (0.42, 0.18),
+    "pull_up": (0.42, 1.0),
+    "access": (0.42, 1.0),
     "reset": (0.64, 0.15),
     "flip_sense": (0.42, 0.15),
-    # dummy column periphery
-    "precharge": (0.64, 0.15),
-    "equalize": (0.42, 0.15),
-    "write_invert_data_p": (0.84, 0.15),
-    "write_invert_data_n": (0.42, 0.15),
-    "write_pull_down": (2.0, 0.15),       # data and enable devices of both sides
-    "trigger_p_enable": (2.0, 0.15),
-    "trigger_p_bitline": (2.0, 0.35),     # lvt
-    "trigger_p_hold": (0.42, 0.15),
-    "trigger_n_bitline": (0.42, 0.5),
-    "trigger_n_hold": (0.42, 0.5),        # on the bitline device's diffusion, so of its width
-    "trigger_n_enable": (0.42, 0.15),
-    "trigger_invert_p": (0.84, 0.15),
-    "trigger_invert_n": (1.5, 0.15),
-    "off_p": (2.0, 0.15),
-    "off_n": (1.0, 0.15),
-    "sae_p": (4.0, 0.15),                 # two fingers
-    "sae_n": (2.0, 0.15),                 # two fingers
-    "write_invert_p": (0.42, 0.15),
-    "write_invert_n": (0.42, 0.15),
-    "isolate_p_trigger": (3.0, 0.15),
-    "isolate_p_write": (1.0, 0.15),
-    "isolate_n": (1.5, 0.15),             # trigger and write devices in series
+    # segment strip
+    "precharge_segment": (0.42, 0.15),
+    "restore_p": (0.42, 0.15),
+    "detect_enable": (1.5, 0.15),
+    "detect_p": (1.5, 0.35),                # low threshold
+    "detect_weak": (0.42, 2.0),             # with detect_n and detect_clear on one diffusion
+    "detect_n": (0.42, 0.15),
+    "detect_clear": (0.42, 0.15),
+    "flag": (1.5, 0.15),                    # low threshold
+    "restore_n": (0.42, 0.15),
+    # column periphery
+    "precharge_bld": (0.64, 0.15),
+    "write": (1.0, 0.15),
     "done_precharge": (0.42, 0.15),
     "done_sense_p": (1.0, 0.15),
     "done_sense_n": (0.5, 0.15),
+    "enable_invert_p": (0.42, 0.15),
+    "enable_invert_n": (0.42, 0.15),
+    "trigger_reset": (0.84, 0.15),
+    "trigger_keep": (0.42, 1.0),
+    "trigger_hold": (0.42, 0.15),           # with trigger_hold_enable on one diffusion
+    "off_p": (8.0, 0.15),                   # fingers of at most 2 um
+    "off_p_enable": (1.0, 0.15),
+    "off_n": (4.5, 0.15),                   # with off_n_enable on one diffusion
+    "fire_p": (2.0, 0.15),                  # with fire_p_enable on one diffusion
+    "fire_n": (0.42, 0.15),                 # both NMOS of the NOR on one diffusion
+    "sae_invert_p": (0.84, 0.15),
+    "sae_invert_n": (1.5, 0.15),
+    "sae_p": (4.0, 0.15),                   # fingers of at most 2 um
+    "sae_n": (1.0, 0.15),
+    "restored_p": (0.84, 0.15),             # both PMOS of the NOR on one diffusion
+    "restored_n": (0.42, 0.15),             # both NMOS of the NOR on one diffusion
 }
 
 
@@ -54,6 +62,7 @@ def dummy_cell():
 
     # columns of the lower diffusion, left to right
     x_bl = 0.0
+    x_tap = -0.5
     x_access_left = x_bl + 0.285
     x_q = x_access_left + l_access
     x_down_left = x_q + 0.5
@@ -93,6 +102,10 @@ def dummy_cell():
     box(cell, POLY, x_access_right, y_access - 0.13, x_access_right + l_access, y_pad_a + 0.22)
     box(cell, POLY, x_down_left, y_bottom - 0.13, x_down_left + l_down, y_up + w_up + 0.13)
     box(cell, POLY, x_down_right, y_bottom - 0.13, x_down_right + l_down, y_up + w_up + 0.13)
+    # the pull-up gates widen outward over the upper diffusion to the pull-up length
+    # the left one starts on the top of its gate contact, so no notch is left between them
+    box(cell, POLY, x_down_left + l_down - l_up, y_pad_c + 0.25, x_down_left + l_down, y_up + w_up + 0.13)
+    box(cell, POLY, x_down_right, y_up - 0.13, x_down_right + l_up, y_up + w_up + 0.13)
     # word-line contacts, set outward so the Q and QB columns pass
     x_wl_left = x_access_left - 0.1
     x_wl_right = x_access_right + l_access + 0.1
@@ -111,27 +124,28 @@ def dummy_cell():
     box(cell, NPC, x_bl, y_pad_a - 0.1, x_end + 0.08, y_pad_c + 0.27)
 
     # UPPER DIFFUSION
-    x_up_left = x_down_left - 0.285
-    x_up_right = x_down_right + l_down + 0.285
+    x_up_left = x_down_left + l_down - l_up - 0.285
+    x_up_right = x_down_right + l_up + 0.285
     box(cell, DIFF, x_up_left, y_up, x_up_right, y_up + w_up)
     box(cell, PSDM, x_up_left - 0.125, y_up - 0.125, x_up_right + 0.125, 2 * height - y_up + 0.125)
-    box(cell, NWELL, x_bl - 0.18, y_up - 0.18, x_up_right + 0.18, 2 * height - y_up + 0.18)
+    box(cell, NWELL, x_tap - 0.18, y_up - 0.18, x_up_right + 0.18, 2 * height - y_up + 0.18)
     y_up_mid = y_up + w_up / 2
-    x_up_q = x_down_left - 0.14
-    x_up_qb = x_down_right + l_down + 0.14
+    x_up_q = x_down_left + l_down - l_up - 0.14
+    x_up_qb = x_down_right + l_up + 0.14
     for x in (x_up_q, x_vss_contact, x_up_qb):
         licon(cell, x, y_up_mid)
 
     # TAPS
-    # p tap on the lower edge and n tap on the upper edge, each shared with the mirrored neighbour
-    box(cell, TAP, x_bl, -0.145, x_bl + 0.41, 0.145)
-    box(cell, PSDM, x_bl - 0.125, -0.27, x_bl + 0.535, 0.27)
-    box(cell, TAP, x_bl, height - 0.145, x_bl + 0.41, height + 0.145)
-    box(cell, NSDM, x_bl - 0.125, height - 0.27, x_bl + 0.535, height + 0.27)
+    # p tap on the lower edge and n tap on the upper edge, each shared with the mirrored neighbour, left of the
+    # bitline contact and clear of the long pull-up's implant
+    box(cell, TAP, x_tap, -0.145, x_tap + 0.41, 0.145)
+    box(cell, PSDM, x_tap - 0.125, -0.27, x_tap + 0.535, 0.27)
+    box(cell, TAP, x_tap, height - 0.145, x_tap + 0.41, height + 0.145)
+    box(cell, NSDM, x_tap - 0.125, height - 0.27, x_tap + 0.535, height + 0.27)
     for y in (0.0, height):
-        licon(cell, x_bl + 0.205, y)
-        box(cell, LI, x_bl + 0.12, y - 0.165, x_bl + 0.29, y + 0.165)
-        mcon(cell, x_bl + 0.205, y)
+        licon(cell, x_tap + 0.205, y)
+        box(cell, LI, x_tap + 0.12, y - 0.165, x_tap + 0.29, y + 0.165)
+        mcon(cell, x_tap + 0.205, y)
 
     # LOCAL INTERCONNECT
     # bitline contacts
@@ -204,8 +218,9 @@ def dummy_cell():
     # M1 carries the word line and the edge rails.
     x_bld = x_bl + 0.145
     x_blbd = x_blb + 0.14
-    x_rst_track = x_rst
-    x_done_track = x_rst + 0.6
+    # RST runs clear of BLBD, so a segment carries less of it
+    x_rst_track = x_rst + 0.3
+    x_done_track = x_rst_track + 0.6
     x_vss_track = x_done_track + 1.0
     x_vdda_track = x_vss_track + 0.4
     tracks = {"BLD": x_bld, "BLBD": x_blbd, "RST": x_rst_track, "DONE": x_done_track, "VSS": x_vss_track,
@@ -216,6 +231,8 @@ def dummy_cell():
         mcon(cell, x, y_mid)
         via(cell, x, y_mid)
         box(cell, M1, x - 0.165, y_mid - 0.135, x + 0.165, y_mid + 0.135)
+    # BLBD rises to M3 at its contact, where the column runs each segment's line
+    v2(cell, x_blbd, y_mid)
     box(cell, M1, x_left, y_pad_a - 0.045, x_wl_right + 0.145, y_pad_a + 0.215)
     for y in (0.0, height):
         box(cell, M1, x_left + 0.2, y - 0.17, x_right, y + 0.17)
@@ -223,7 +240,7 @@ def dummy_cell():
     via(cell, x_vdda_track, height)
     # RST pad to its track
     via(cell, x_rst_track, y_rst)
-    box(cell, M1, x_rst_track - 0.13, y_rst - 0.16, x_rst_track + 0.13, y_rst + 0.16)
+    box(cell, M1, x_rst - 0.13, y_rst - 0.16, x_rst_track + 0.13, y_rst + 0.16)
     # flip-sense drain to the DONE track, source under it to the VSS track
     via(cell, x_done_track, y_flip_mid)
     box(cell, M1, x_flip_done - 0.115, y_flip_mid - 0.16, x_done_track + 0.16, y_flip_mid + 0.16)
@@ -231,17 +248,30 @@ def dummy_cell():
     box(cell, M1, x_flip_vss - 0.115, y_flip_vss - 0.13, x_flip_vss + 0.115, y_flip_mid + 0.145)
     box(cell, M1, x_flip_vss - 0.115, y_flip_vss - 0.13, x_vss_track + 0.16, y_flip_vss + 0.13)
     via(cell, x_vss_track, y_flip_vss)
-    for x in tracks.values():
-        box(cell, M2, x - 0.13, -0.16, x + 0.13, height + 0.16)
-    geometry = {"height": height, "tracks": tracks, "y_wordline": y_pad_a + 0.085, "x_left": x_left,
+    for net, x in tracks.items():
+        if net != "BLBD":
+            box(cell, M2, x - 0.13, -0.16, x + 0.13, height + 0.16)
+    geometry = {"height": height, "tracks": tracks, "y_bitline": y_mid, "y_wordline": y_pad_a + 0.085, "x_left": x_left,
                 "x_right": x_right}
     return cell, geometry
 
 
 # DUMMY COLUMN
-# Sixteen dummy cells stacked from y = 0, every other one mirrored. Under them the periphery, a p row under the
-# VDD rail, a routing channel, and an n row over the VSS rail. The column's BLD, BLBD and DONE tracks run down
-# into the channel.
+# Sixteen dummy cells stacked from y = 0, every other one mirrored. BLBD is cut into four segments of four rows.
+# Beside each segment's rows lies its strip: p devices under a VDD rail, a channel of M1 tracks with M2 drops,
+# and n devices over a VSS rail, so the segment line stays within its own rows. The lines that the strips
+# share run up the column on M2 right of the strips. Under the cells lie the shared periphery in the same
+# three rows.
+# Empty tracks either side of the segment line keep its coupling low.
+STRIP_TRACKS = ["PCB", None, "BLBD", None, "RDENB", "RESTORE_LOW", "CHAIN_HIGH", "TRIGGERB", "FLAG", "TIE", "CHAIN_LOW"]
+# They lie 1 um apart, since neighbours at 0.6 um put 4 to 6 fF of coupling on each. TRIGGERB runs on M3 between
+# the supplies, above the M2 of the others.
+SHARED = ["PCB", "RDENB", "RESTORE_LOW", "CHAIN", "VDD", "TRIGGERB", "VSS"]
+# TRIGGERB, WLEN and OFF move against each other, so empty tracks lie between them.
+PERIPHERY_TRACKS = ["PCB", "RDEN", "RDENB", "DONE", "TRIGGERB", None, "WLEN", None, "OFF", "FIRED", "SAEB", "SAE",
+                    "RESTORE_LOW", "RESTORED"]
+
+
 def dummy_column():
     cell = gdstk.Cell("dummy_column")
     unit, geometry = dummy_cell()
@@ -257,94 +287,233 @@ def dummy_column():
         box(cell, M1, geometry["x_left"], y - 0.13, geometry["x_left"] + 0.3, y + 0.13)
         label(cell, M1, f"WL{row}", geometry["x_left"] + 0.15, y)
 
-    # PERIPHERY ROWS
-    y_vdd = -0.8
+    # SEGMENTS
+    # Each segment is one M3 line from its lowest contact to its highest, above the M2 of the column, so that it
+    # couples less to RST, BLD and the word lines.
+    x_blbd = column["BLBD"]
+    for index in range(4):
+        low = 4 * index * height + geometry["y_bitline"]
+        high = (4 * index + 4) * height - geometry["y_bitline"]
+        box(cell, M3, x_blbd - 0.15, low - 0.165, x_blbd + 0.15, high + 0.165)
+
     def width_of(name):
         return SIZES[name][0]
 
     def length_of(name):
         return SIZES[name][1]
 
-    y_p = snap(y_vdd - 0.5 - max(width_of("precharge"), width_of("trigger_p_enable"),
-                                  width_of("trigger_p_bitline"), width_of("off_p"),
-                                  width_of("sae_p") / 2, width_of("isolate_p_trigger") / 2))
-    tracks = {}
-    order = ["DONE", "DB", "WE", "TRIGGER", "RDENB", "WEB", "OFF", "SAE", "ISOB", "DET",
-             "BLD", "BLBD", "TB", "TS", "PCB"]
-    for index, net in enumerate(reversed(order)):
-        tracks[net] = snap(y_p - 0.84 - 0.4 * index)
+    drops = []
+
+    def join(net, points, track, width=0.26):
+        """Branches from the points to an M1 track, kept for the check of crossing drops."""
+        for point in points:
+            drops.append((net, point[0], min(point[1], track), max(point[1], track)))
+        return bridge(cell, points, track, width)
+
+    def straight(net, top, bottom):
+        v1(cell, *top)
+        v1(cell, *bottom)
+        vwire(cell, M2, top[0], top[1], bottom[1])
+        drops.append((net, top[0], bottom[1], top[1]))
+
+    def fingered(kind, name, x, y):
+        """A device split into fingers of at most 2 um, drains on the even nodes and the supply on the odd."""
+        width, length = SIZES[name]
+        count = math.ceil(round(width / 2.0, 6))
+        side = "bottom" if kind != "n" else "top"
+        return mos(cell, kind, x, y, width / count, [length] * count, [side] * count)
+
+    # STRIPS
+    x_strip = snap(geometry["x_right"] + 0.8)          # the segment's own M2 line
+    x_device = snap(x_strip + 0.5)
+    strip_devices = []
+    for index in range(4):
+        y_base = 4 * index * height
+        y_vdd = snap(y_base + 10.4)
+        y_p = snap(y_vdd - 0.5 - 1.5)
+        tracks = {net: snap(y_p - 0.84 - 0.4 * k) for k, net in enumerate(STRIP_TRACKS) if net}
+        y_n_top = snap(min(tracks.values()) - 0.84)
+        y_vss = snap(y_n_top - max(width_of("flag"), width_of("detect_n")) - 0.8)
+        devices = {}
+        x = x_device
+        devices["precharge"] = mos(cell, "p", x, y_p, width_of("precharge_segment"),
+                                   [length_of("precharge_segment")], ["bottom"])
+        x = devices["precharge"]["box"][2] + 0.4
+        devices["restore_p"] = mos(cell, "p", x, y_p, width_of("restore_p"), [length_of("restore_p")], ["bottom"])
+        x = devices["restore_p"]["box"][2] + 0.5
+        devices["detect_p"] = mos(cell, "plvt", x, y_p, width_of("detect_p"), [length_of("detect_p")], ["bottom"])
+        x = devices["detect_p"]["box"][2] + 0.6
+        devices["enable"] = mos(cell, "p", x, y_p, width_of("detect_enable"), [length_of("detect_enable")],
+                                ["bottom"])
+        x = x_device
+        devices["restore_n"] = mos(cell, "n", x, y_n_top - width_of("restore_n"), width_of("restore_n"),
+                                   [length_of("restore_n")], ["top"])
+        # the detector's FLAG node lies under the low-threshold PMOS's, so no other drop runs beside the segment's
+        x = devices["restore_n"]["box"][2] + 1.2
+        n_width = width_of("detect_n")
+        devices["detect_n"] = mos(cell, "n", x, y_n_top - n_width, n_width,
+                                  [length_of("detect_clear"), length_of("detect_n"), length_of("detect_weak")],
+                                  ["top", "top", "top"], [True, True, False, True])
+        x = devices["detect_n"]["box"][2] + 0.6
+        devices["flag"] = mos(cell, "nlvt", x, y_n_top - width_of("flag"), width_of("flag"), [length_of("flag")],
+                              ["top"])
+        x_end = max(device["box"][2] for device in devices.values())
+        strip_devices.append({"devices": devices, "tracks": tracks, "y_vdd": y_vdd, "y_vss": y_vss,
+                              "y_p": y_p, "y_n_top": y_n_top, "x_end": x_end})
+    x_shared0 = snap(max(strip["x_end"] for strip in strip_devices) + 0.8)
+    pitch = {"PCB": 1.0, "RDENB": 1.0, "RESTORE_LOW": 1.0, "CHAIN": 1.0, "VDD": 1.0, "TRIGGERB": 1.0, "VSS": 0.0}
+    shared = {}
+    x = x_shared0
+    for net in SHARED:
+        shared[net] = snap(x)
+        x += pitch[net]
+    x_strip_end = snap(shared["VSS"] + 0.6)
+
+    spans = {}
+    for index, strip in enumerate(strip_devices):
+        devices, tracks = strip["devices"], strip["tracks"]
+        y_vdd, y_vss = strip["y_vdd"], strip["y_vss"]
+        pre, rp, en, dp = devices["precharge"], devices["restore_p"], devices["enable"], devices["detect_p"]
+        dn, fl, rn = devices["detect_n"], devices["flag"], devices["restore_n"]
+        # wells, implants and rails
+        p_top = max(device["box"][3] for device in (pre, rp, en, dp))
+        n_bottom = min(device["box"][1] for device in (dn, fl, rn))
+        box(cell, PSDM, x_device - 0.4, strip["y_p"] - 0.125, x_strip_end - 0.4, p_top + 0.125)
+        box(cell, NWELL, x_device - 0.6, strip["y_p"] - 0.18, x_strip_end - 0.22, y_vdd + 0.325)
+        box(cell, NSDM, x_device - 0.4, n_bottom - 0.125, x_strip_end - 0.4, strip["y_n_top"] + 0.125)
+        tap_rail(cell, "p", x_device - 0.4, x_strip_end - 0.4, y_vdd)
+        tap_rail(cell, "n", x_device - 0.4, x_strip_end - 0.4, y_vss)
+        for node in (pre["nodes"][1], rp["nodes"][1], en["nodes"][1]):
+            vwire(cell, M1, node[0], node[1], y_vdd)
+        for node in (dn["nodes"][0], dn["nodes"][3], fl["nodes"][1]):
+            vwire(cell, M1, node[0], node[1], y_vss)
+        # the detector's supply, from the enable PMOS to the low-threshold PMOS beside it
+        hwire(cell, M1, dp["nodes"][1][0], en["nodes"][0][0], en["nodes"][0][1])
+        # the segment line leaves its top row on M3 for the strip's own M2 line
+        y_jog = snap(tracks["BLBD"] + 0.8)
+        v2(cell, x_strip, y_jog)
+        box(cell, M3, x_blbd - 0.165, y_jog - 0.165, x_strip + 0.165, y_jog + 0.165)
+        vwire(cell, M2, x_strip, y_jog, tracks["BLBD"], width=0.14)
+        v1(cell, x_strip, tracks["BLBD"], track=True)
+        drops.append((f"BLBD{index}", x_strip, tracks["BLBD"], y_jog))
+        # local nets
+        blbd = f"BLBD{index}"
+        spans[(index, "BLBD")] = join(blbd, [pre["nodes"][0], rp["gates"][0], dp["gates"][0], dn["gates"][1],
+                                             rn["gates"][0]], tracks["BLBD"], width=0.14)
+        hwire(cell, M1, x_strip, spans[(index, "BLBD")][0], tracks["BLBD"], width=0.14)
+        # the narrow track leaves notches between via pads that lie close, so those pads are joined
+        xs = sorted([x_strip] + [point[0] for point in (pre["nodes"][0], rp["gates"][0], dp["gates"][0],
+                                                        dn["gates"][1], rn["gates"][0])])
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 0.6:
+                box(cell, M1, left, tracks["BLBD"] - 0.13, right, tracks["BLBD"] + 0.13)
+        join(f"FLAG{index}", [dp["nodes"][0], dn["nodes"][1], fl["gates"][0]], tracks["FLAG"])
+        # shared nets, each reaching its line right of the strips
+        for net, points in (("PCB", [pre["gates"][0]]), ("RDENB", [en["gates"][0], dn["gates"][0]]),
+                            ("TRIGGERB", [fl["nodes"][0]]), ("RESTORE_LOW", [rp["nodes"][0]]),
+                            ("TIE", [dn["gates"][2]])):
+            if net == "RESTORE_LOW" and index == 3:
+                points = points + [rn["nodes"][0]]
+            low, high = join(net, points, tracks[net])
+            target = shared["VDD"] if net == "TIE" else shared[net]
+            hwire(cell, M1, low, target, tracks[net])
+            v1(cell, target, tracks[net], track=True)
+            if net == "TRIGGERB":
+                v2(cell, target, tracks[net])
+        # the restore chain: the NMOS of each segment in series, segment 0 at VSS and segment 3 at RESTORE_LOW
+        if index < 3:
+            join(f"CHAIN{index}", [rn["nodes"][0]], tracks["CHAIN_HIGH"])
+            hwire(cell, M1, rn["nodes"][0][0], shared["CHAIN"], tracks["CHAIN_HIGH"])
+            v1(cell, shared["CHAIN"], tracks["CHAIN_HIGH"], track=True)
+        if index > 0:
+            join(f"CHAIN{index - 1}", [rn["nodes"][1]], tracks["CHAIN_LOW"])
+            hwire(cell, M1, rn["nodes"][1][0], shared["CHAIN"], tracks["CHAIN_LOW"])
+            v1(cell, shared["CHAIN"], tracks["CHAIN_LOW"], track=True)
+            below = strip_devices[index - 1]["tracks"]["CHAIN_HIGH"]
+            vwire(cell, M2, shared["CHAIN"], below, tracks["CHAIN_LOW"])
+        else:
+            vwire(cell, M1, rn["nodes"][1][0], rn["nodes"][1][1], y_vss)
+        # supplies to their shared lines
+        v1(cell, shared["VDD"], y_vdd)
+        v1(cell, shared["VSS"], y_vss)
+        label(cell, M1, blbd, x_strip, tracks["BLBD"])
+
+    # PERIPHERY
+    y_vdd = -0.8
+    y_p = snap(y_vdd - 0.5 - 2.0)
+    tracks = {net: snap(y_p - 0.84 - 0.4 * k) for k, net in enumerate(PERIPHERY_TRACKS) if net}
     y_n_top = snap(min(tracks.values()) - 0.84)
-    # the write driver's grounded gate has its contact under the row, so the rail sits lower
-    y_vss = snap(y_n_top - max(width_of("write_pull_down"), width_of("trigger_invert_n"), width_of("off_n"),
-                               width_of("sae_n") / 2,
-                               width_of("isolate_n")) - 1.0)
+    y_vss = snap(y_n_top - width_of("off_n") - 1.0)
+    band = (shared["PCB"] - 0.7, shared["VSS"] + 0.7)
     p_devices = {}
     n_devices = {}
-    spans = {}
 
-    def join(net, points, x_column=None):
-        spans[net] = bridge(cell, points, tracks[net])
-        if x_column is not None:
-            hwire(cell, M1, x_column, spans[net][0], tracks[net])
+    def clear_of_band(x, length):
+        return snap(band[1]) if x < band[1] and x + length > band[0] else x
 
-    def p_device(name, x, lengths, pads, width=None, kind="p"):
-        device = mos(cell, kind, x, y_p, width or width_of(name), lengths, pads)
+    def p_device(name, x, lengths=None, pads=None, contacted=None, kind="p"):
+        width, length = SIZES[name]
+        lengths = lengths or [length]
+        x = clear_of_band(x, span(lengths, contacted) + 0.2)
+        device = mos(cell, kind, x, y_p, width, lengths, pads or ["bottom"] * len(lengths), contacted)
         p_devices[name] = device
         return device
 
-    def n_device(name, x, lengths, pads, contacted=None, width=None):
-        width = width or width_of(name)
-        device = mos(cell, "n", x, y_n_top - width, width, lengths, pads, contacted)
+    def n_device(name, x, lengths=None, pads=None, contacted=None):
+        width, length = SIZES[name]
+        lengths = lengths or [length]
+        x = clear_of_band(x, span(lengths, contacted) + 0.2)
+        device = mos(cell, "n", x, y_n_top - width, width, lengths, pads or ["top"] * len(lengths), contacted)
         n_devices[name] = device
         return device
 
-    # precharge under the column, its BLD contact on the column's BLD track
+    def p_fingers(name, x):
+        width, length = SIZES[name]
+        count = math.ceil(round(width / 2.0, 6))
+        x = clear_of_band(x, span([length] * count) + 0.2)
+        device = mos(cell, "p", x, y_p, width / count, [length] * count, ["bottom"] * count)
+        p_devices[name] = device
+        return device
+
+    gate = length_of("precharge_bld")
     x = column["BLD"] - 0.15
-    precharge = p_device("precharge", x, [length_of("precharge")] * 2, ["bottom"] * 2)
-    write = n_device("write_pull_down", x, [length_of("write_pull_down")] * 4, ["top", "top", "top", "bottom"],
-                     [True, False, True, False, True])
-    # inverters and gates right of the column tracks, p over n
-    x = column["DONE"] + 0.6
-    equalize = p_device("equalize", x, [length_of("equalize")], ["bottom"])
-    x = equalize["box"][2] + 0.4
-    write_invert_p = p_device("write_invert_data_p", x, [length_of("write_invert_data_p")], ["bottom"])
-    write_invert_n = n_device("write_invert_data_n", x, [length_of("write_invert_data_n")], ["top"])
-    x = write_invert_p["box"][2] + 0.4
-    done_precharge = p_device("done_precharge", x, [length_of("done_precharge")], ["bottom"])
-    x = done_precharge["box"][2] + 0.4
-    done_p = p_device("done_sense_p", x, [length_of("done_sense_p")], ["bottom"])
-    done_n = n_device("done_sense_n", x, [length_of("done_sense_n")], ["top"])
-    x = done_p["box"][2] + 0.4
-    trigger_enable_p = p_device("trigger_p_enable", x, [length_of("trigger_p_enable")], ["bottom"])
-    trigger_enable_n = n_device("trigger_n_enable", x, [length_of("trigger_n_enable")], ["top"])
-    x = trigger_enable_p["box"][2] + 0.6
-    trigger_bitline_p = p_device("trigger_p_bitline", x, [length_of("trigger_p_bitline")], ["bottom"], kind="plvt")
-    trigger_n = n_device("trigger_n_bitline", x, [length_of("trigger_n_bitline"), length_of("trigger_n_hold")],
-                         ["top", "top"], [True, False, True])
-    x = trigger_bitline_p["box"][2] + 0.6
-    trigger_hold_p = p_device("trigger_p_hold", x, [length_of("trigger_p_hold")], ["bottom"])
-    x = max(trigger_hold_p["box"][2], trigger_n["box"][2]) + 0.4
-    trigger_invert_p = p_device("trigger_invert_p", x, [length_of("trigger_invert_p")], ["bottom"])
-    trigger_invert_n = n_device("trigger_invert_n", x, [length_of("trigger_invert_n")], ["top"])
-    x = trigger_invert_p["box"][2] + 0.4
-    off_p = p_device("off_p", x, [length_of("off_p")], ["bottom"])
-    off_n = n_device("off_n", x, [length_of("off_n")], ["top"])
+    precharge_bld = p_device("precharge_bld", x)
+    write = n_device("write", x)
+    done_precharge = p_device("done_precharge", column["DONE"] - 0.15)
+    x = column["DONE"] - 0.15 + span([gate]) + 0.4
+    done_p = p_device("done_sense_p", x)
+    done_n = n_device("done_sense_n", x)
+    x = max(done_p["box"][2], done_n["box"][2]) + 0.4
+    restored_p = p_device("restored_p", x, [length_of("restored_p")] * 2, None, [True, False, True])
+    restored_n = n_device("restored_n", restored_p["box"][2] + 0.4, [length_of("restored_n")] * 2)
+    # The trigger's devices lie together right of the shared lines, so TRIGGERB stays short.
+    x = snap(band[1])
+    enable_p = p_device("enable_invert_p", x)
+    enable_n = n_device("enable_invert_n", x)
+    x = max(enable_p["box"][2], enable_n["box"][2]) + 0.4
+    reset = p_device("trigger_reset", x)
+    hold = n_device("trigger_hold", x, [length_of("trigger_hold")] * 2, None, [True, False, True])
+    x = max(reset["box"][2], hold["box"][2]) + 0.4
+    keep = p_device("trigger_keep", x)
+    off_n = n_device("off_n", x + 1.3, [length_of("off_n")] * 2, None, [True, False, True])
+    x = max(keep["box"][2], off_n["box"][2]) + 0.4
+    off_p = p_fingers("off_p", x)
     x = off_p["box"][2] + 0.4
-    sae_p = p_device("sae_p", x, [length_of("sae_p")] * 2, ["bottom"] * 2, width=width_of("sae_p") / 2)
-    sae_n = n_device("sae_n", x, [length_of("sae_n")] * 2, ["top"] * 2, width=width_of("sae_n") / 2)
-    x = sae_p["box"][2] + 0.4
-    write_enable_p = p_device("write_invert_p", x, [length_of("write_invert_p")], ["bottom"])
-    write_enable_n = n_device("write_invert_n", x, [length_of("write_invert_n")], ["top"])
-    x = write_enable_p["box"][2] + 0.4
-    isolate_p = p_device("isolate_p_trigger", x, [length_of("isolate_p_trigger")] * 2, ["bottom"] * 2,
-                         width=width_of("isolate_p_trigger") / 2)
-    isolate_n = n_device("isolate_n", x, [length_of("isolate_n")] * 2, ["top", "top"], [True, False, True])
-    x = max(isolate_p["box"][2], isolate_n["box"][2]) + 0.4
-    isolate_write_p = p_device("isolate_p_write", x, [length_of("isolate_p_write")], ["bottom"])
-    x_max = isolate_write_p["box"][2] + 1.2
+    off_p_enable = p_device("off_p_enable", x)
+    x = off_p_enable["box"][2] + 0.4
+    fire_p = p_device("fire_p", x, [length_of("fire_p")] * 2, None, [True, False, True])
+    fire_n = n_device("fire_n", max(fire_p["box"][2] + 0.4, off_n["box"][2] + 0.4), [length_of("fire_n")] * 2)
+    x = max(fire_p["box"][2], fire_n["box"][2]) + 0.4
+    sae_invert_p = p_device("sae_invert_p", x)
+    sae_invert_n = n_device("sae_invert_n", x)
+    x = max(sae_invert_p["box"][2], sae_invert_n["box"][2]) + 0.4
+    sae_p = p_fingers("sae_p", x)
+    sae_n = n_device("sae_n", sae_p["box"][0])
+    x_max = snap(max(max(d["box"][2] for d in p_devices.values()), max(d["box"][2] for d in n_devices.values()),
+                     x_strip_end) + 1.2)
     x_min = geometry["x_left"]
 
-    # WELLS, IMPLANTS, TAPS
+    # wells, implants, taps
     p_top = max(device["box"][3] for device in p_devices.values())
     n_bottom = min(device["box"][1] for device in n_devices.values())
     box(cell, PSDM, x_min + 0.6, y_p - 0.125, x_max - 0.4, p_top + 0.125)
@@ -353,78 +522,84 @@ def dummy_column():
     tap_rail(cell, "p", x_min + 0.6, x_max - 0.4, y_vdd)
     tap_rail(cell, "n", x_min + 0.6, x_max - 0.4, y_vss)
 
-    # SUPPLIES
-    def up(point):
-        vwire(cell, M1, point[0], point[1], y_vdd)
-
-    def down(point):
+    # supplies
+    for device in (precharge_bld, done_precharge, done_p, enable_p, reset, keep, off_p_enable, sae_invert_p):
+        vwire(cell, M1, device["nodes"][1][0], device["nodes"][1][1], y_vdd)
+    vwire(cell, M1, fire_p["nodes"][0][0], fire_p["nodes"][0][1], y_vdd)
+    vwire(cell, M1, restored_p["nodes"][0][0], restored_p["nodes"][0][1], y_vdd)
+    for device in (off_p, sae_p):
+        for point in device["nodes"][1::2]:
+            vwire(cell, M1, point[0], point[1], y_vdd)
+    for device in (write, done_n, enable_n, sae_invert_n, sae_n):
+        vwire(cell, M1, device["nodes"][1][0], device["nodes"][1][1], y_vss)
+    for point in (hold["nodes"][2], off_n["nodes"][2], fire_n["nodes"][1], restored_n["nodes"][1]):
         vwire(cell, M1, point[0], point[1], y_vss)
+    # the cells' VSS, from the first cell's lower rail up to the lowest strip's VSS rail
+    box(cell, M1, geometry["x_right"] - 0.2, -0.17, x_device - 0.1, strip_devices[0]["y_vss"] + 0.17)
+    # the shared lines run from the top strip down to the periphery
+    top = {net: max(strip["tracks"][net] for strip in strip_devices) for net in ("PCB", "RDENB", "TRIGGERB",
+                                                                                  "RESTORE_LOW")}
+    top["VDD"] = strip_devices[3]["y_vdd"]
+    top["VSS"] = strip_devices[3]["y_vss"]
+    bottom = {"PCB": tracks["PCB"], "RDENB": tracks["RDENB"], "TRIGGERB": tracks["TRIGGERB"],
+              "RESTORE_LOW": tracks["RESTORE_LOW"], "VDD": y_vdd, "VSS": y_vss}
+    for net, y_bottom in bottom.items():
+        if net == "TRIGGERB":
+            vwire(cell, M3, shared[net], y_bottom, top[net], width=0.3)
+            v2(cell, shared[net], y_bottom)
+        else:
+            vwire(cell, M2, shared[net], y_bottom, top[net])
+        if net in ("VDD", "VSS"):
+            v1(cell, shared[net], y_bottom)
+        else:
+            v1(cell, shared[net], y_bottom, track=True)
 
-    up(precharge["nodes"][1])
-    for device in (write_invert_p, done_precharge, done_p, trigger_enable_p, trigger_invert_p, off_p,
-                   write_enable_p, isolate_write_p):
-        up(device["nodes"][1])
-    up(sae_p["nodes"][1])
-    up(isolate_p["nodes"][1])
-    down(write["nodes"][2])
-    for device in (write_invert_n, done_n, trigger_enable_n, trigger_invert_n, off_n, write_enable_n):
-        down(device["nodes"][1])
-    down(trigger_n["nodes"][2])
-    down(sae_n["nodes"][1])
-    down(isolate_n["nodes"][2])
-    # the write driver's right data gate, tied low
-    down(write["gates"][3])
-    # the column's VSS, from the first cell's lower rail round the right end to the VSS rail
-    hwire(cell, M1, geometry["x_right"] - 0.2, x_max - 0.6, 0.0, width=0.34)
-    v1(cell, x_max - 0.6, 0.0)
-    vwire(cell, M2, x_max - 0.6, 0.0, y_vss)
-    v1(cell, x_max - 0.6, y_vss)
-
-    # SIGNALS
-    # the data complement gate is tied low by its own source and the p gate by an M2 line to it
-    gate_n = write_invert_n["gates"][0]
-    source_n = write_invert_n["nodes"][1]
-    vwire(cell, M1, source_n[0], source_n[1], gate_n[1])
-    hwire(cell, M1, gate_n[0], source_n[0], gate_n[1])
-    gate_p = write_invert_p["gates"][0]
-    v1(cell, *gate_p)
-    v1(cell, *gate_n)
-    vwire(cell, M2, gate_p[0], gate_p[1], gate_n[1])
-    join("DB", [write_invert_p["nodes"][0], write_invert_n["nodes"][0], write["gates"][0]])
-    join("WE", [write["gates"][1], write["gates"][2], write_enable_n["gates"][0], write_enable_p["gates"][0]])
-    join("PCB", [precharge["gates"][0], precharge["gates"][1], equalize["gates"][0], done_precharge["gates"][0]])
-    # the column tracks of the bitlines run down to their channel tracks
-    for net, points in (("BLD", [precharge["nodes"][0], write["nodes"][0], equalize["nodes"][0]]),
-                        ("BLBD", [precharge["nodes"][2], write["nodes"][4], equalize["nodes"][1],
-                                  trigger_bitline_p["gates"][0], trigger_n["gates"][0]])):
-        vwire(cell, M2, column[net], -0.16, tracks[net])
-        v1(cell, column[net], tracks[net], track=True)
-        join(net, points, column[net])
+    # signals
+    vwire(cell, M2, column["BLD"], -0.16, precharge_bld["nodes"][0][1])
+    straight("BLD", precharge_bld["nodes"][0], write["nodes"][0])
     vwire(cell, M2, column["DONE"], -0.16, tracks["DONE"])
     v1(cell, column["DONE"], tracks["DONE"], track=True)
-    join("DONE", [done_precharge["nodes"][0], done_p["gates"][0], done_n["gates"][0]], column["DONE"])
-    join("DET", [done_p["nodes"][0], done_n["nodes"][0]])
-    # read trigger
-    join("RDENB", [trigger_enable_p["gates"][0], trigger_enable_n["gates"][0]])
-    join("TS", [trigger_enable_p["nodes"][0], trigger_bitline_p["nodes"][1], trigger_hold_p["nodes"][1]])
-    join("TRIGGER", [trigger_enable_n["nodes"][0], trigger_bitline_p["nodes"][0], trigger_hold_p["nodes"][0],
-                  trigger_n["nodes"][0], trigger_invert_p["gates"][0], trigger_invert_n["gates"][0]])
-    join("TB", [trigger_hold_p["gates"][0], trigger_n["gates"][1], trigger_invert_p["nodes"][0],
-                  trigger_invert_n["nodes"][0], off_p["gates"][0], off_n["gates"][0], sae_p["gates"][0],
-                  sae_p["gates"][1], sae_n["gates"][0], sae_n["gates"][1], isolate_p["gates"][0],
-                  isolate_p["gates"][1], isolate_n["gates"][0]])
-    join("OFF", [off_p["nodes"][0], off_n["nodes"][0]])
-    join("SAE", [sae_p["nodes"][0], sae_p["nodes"][2], sae_n["nodes"][0], sae_n["nodes"][2]])
-    join("WEB", [write_enable_p["nodes"][0], write_enable_n["nodes"][0], isolate_n["gates"][1],
-                  isolate_write_p["gates"][0]])
-    join("ISOB", [isolate_p["nodes"][0], isolate_p["nodes"][2], isolate_n["nodes"][0],
-                  isolate_write_p["nodes"][0]])
+    drops.append(("DONE", column["DONE"], tracks["DONE"], -0.16))
+    periphery = {}
+
+    def route(net, points, extra=()):
+        low, high = join(net, points, tracks[net])
+        xs = [low, high] + list(extra)
+        hwire(cell, M1, min(xs), max(xs), tracks[net])
+        periphery[net] = (min(xs), max(xs))
+
+    route("PCB", [precharge_bld["gates"][0], done_precharge["gates"][0], restored_p["gates"][0],
+                  restored_n["gates"][0]], [shared["PCB"]])
+    route("DONE", [done_p["gates"][0], done_n["gates"][0], done_precharge["nodes"][0]], [column["DONE"]])
+    straight("DET", done_p["nodes"][0], done_n["nodes"][0])
+    route("RDENB", [enable_p["gates"][0], enable_n["gates"][0], fire_p["gates"][0], fire_n["gates"][1]],
+          [shared["RDENB"]])
+    route("RDEN", [enable_p["nodes"][0], enable_n["nodes"][0], reset["gates"][0], hold["gates"][1]])
+    route("TRIGGERB", [reset["nodes"][0], keep["nodes"][0], hold["nodes"][0], off_n["gates"][1], fire_p["gates"][1],
+                       fire_n["gates"][0]] + off_p["gates"], [shared["TRIGGERB"]])
+    route("WLEN", [off_n["gates"][0], off_p_enable["gates"][0]])
+    route("OFF", [keep["gates"][0], off_n["nodes"][0], off_p_enable["nodes"][0]] + off_p["nodes"][0::2])
+    route("FIRED", [fire_p["nodes"][2], fire_n["nodes"][0], fire_n["nodes"][2], sae_invert_p["gates"][0],
+                    sae_invert_n["gates"][0]])
+    route("SAEB", [sae_invert_p["nodes"][0], sae_invert_n["nodes"][0], sae_n["gates"][0]] + sae_p["gates"])
+    route("SAE", [hold["gates"][0], sae_n["nodes"][0]] + sae_p["nodes"][0::2])
+    route("RESTORE_LOW", [restored_p["gates"][1], restored_n["gates"][1]], [shared["RESTORE_LOW"]])
+    route("RESTORED", [restored_p["nodes"][2], restored_n["nodes"][0], restored_n["nodes"][2]])
+
+    # no drop may cross another net's drop
+    for first in range(len(drops)):
+        for second in range(first + 1, len(drops)):
+            a, b = drops[first], drops[second]
+            if a[0] != b[0] and abs(a[1] - b[1]) < 0.39 and a[2] < b[3] + 0.46 and b[2] < a[3] + 0.46:
+                raise ValueError(f"drops of {a[0]} and {b[0]} meet at x = {a[1]}")
 
     # PORTS
-    for net in ("PCB", "WE", "RDENB", "SAE", "ISOB", "OFF", "DET"):
-        label(cell, M1, net, spans[net][0], tracks[net])
+    for net in ("PCB", "RDENB", "WLEN", "SAE", "OFF", "RESTORED"):
+        label(cell, M1, net, periphery[net][0], tracks[net])
+    label(cell, M1, "WE", *write["gates"][0])
+    label(cell, M2, "DET", done_p["nodes"][0][0], (done_p["nodes"][0][1] + done_n["nodes"][0][1]) / 2)
     y_label = 16 * height - 1.0
-    for net in ("BLD", "BLBD", "DONE", "RST", "VDDA"):
+    for net in ("BLD", "DONE", "RST", "VDDA"):
         box(cell, M2, column[net] - 0.13, y_label - 0.2, column[net] + 0.13, y_label + 0.2)
         label(cell, M2, net, column[net], y_label)
     label(cell, M1, "VDD", x_max - 1.0, y_vdd)

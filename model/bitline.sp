@@ -1,4 +1,4 @@
-Seltide model bitlines, read current and capacitance of a data bitline and the dummy bitline
+Seltide model bitlines, read current and capacitance of a data bitline and the dummy bitline's first segment
 
 * DESIGN
 .include $ROOT/cells/column.spice
@@ -16,6 +16,8 @@ Vdrive vdrive 0 {vdd}
 * at VDD, and the bitlines step down through five levels with the word line at VDD. The current at
 * the end of each level is the cell's read current there.
 .param swing = 0.6
+* Bitline wire of the 16 rows, as in the array netlist.
+.param bitline_wire = 11f
 .param edge = 50p
 .param t_reset = 0.5n
 .param t_stop = 7.5n
@@ -23,7 +25,7 @@ Vbitline bl 0 PWL(0 {vdd} 1n {vdd} 1.5n {vdd-swing} 2n {vdd-swing} 2.5n {vdd}
 + 5.5n {vdd} 5.6n {0.75*vdd} 6n {0.75*vdd} 6.1n {0.5*vdd} 6.5n {0.5*vdd} 6.6n {0.25*vdd}
 + 7n {0.25*vdd} 7.1n {0.1*vdd})
 Vbitline_bar blb 0 {vdd}
-Vdummy blbd 0 PWL(0 {vdd} 1n {vdd} 1.5n {vdd-swing} 2n {vdd-swing} 2.5n {vdd}
+Vdummy blbd0 0 PWL(0 {vdd} 1n {vdd} 1.5n {vdd-swing} 2n {vdd-swing} 2.5n {vdd}
 + 5.5n {vdd} 5.6n {0.75*vdd} 6n {0.75*vdd} 6.1n {0.5*vdd} 6.5n {0.5*vdd} 6.6n {0.25*vdd}
 + 7n {0.25*vdd} 7.1n {0.1*vdd})
 Vdummy_left bld 0 {vdd}
@@ -56,14 +58,14 @@ xcell12 0 bl blb vdda 0 bitcell
 xcell13 0 bl blb vdda 0 bitcell
 xcell14 0 bl blb vdda 0 bitcell
 xcell15 0 bl blb vdda 0 bitcell
-xcolumn vdd 0 0 0 0 bl blb t f vdd vdds 0 column
-cwire_bl bl 0 11.2f
-cwire_blb blb 0 11.2f
+xcolumn vdd 0 0 vdd 0 bl blb done q vdd vdds vdd 0 column
+cwire_bl bl 0 {bitline_wire}
+cwire_blb blb 0 {bitline_wire}
 
 * DUMMY BITLINE
 * Precharge off and the trigger held clear.
 xdummy wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ bld blbd vdd rst 0 vdd sae isob off det done vdd vdda 0 dummy_column
++ bld blbd0 vdd vdd vdd vdd rst 0 vdd 0 sae off det write_done restored vdd vdda 0 dummy_column
 
 * ARRAY STATE
 * Row 0 holds 0 and pulls BL down, the other rows hold 1.
@@ -84,7 +86,7 @@ xdummy wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .ic v(xcell14.q)={vdd} v(xcell14.qb)=0
 .ic v(xcell15.q)={vdd} v(xcell15.qb)=0
 
-.save v(bl) v(blbd) v(wl0) i(vbitline) i(vdummy)
+.save v(bl) v(blbd0) v(wl0) i(vbitline) i(vdummy)
 .csparam stop = {t_stop}
 .control
 set num_threads=1

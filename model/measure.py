@@ -63,8 +63,8 @@ def word_waveform(wave, name, vdd, start):
     return wave["time"][kept] - half, wave[name][kept]
 
 
-READ_NAMES = ("v(req)", "v(wlen)", "v(wl0)", "v(wl15)", "v(blbd)", "v(bl)", "v(blb)", "v(sae)",
-              "v(t)", "v(f)")
+READ_NAMES = ("v(req)", "v(wlen)", "v(wl0)", "v(wl15)", "v(blbd0)", "v(blbd3)", "v(bl)", "v(blb)", "v(sae)",
+              "v(done)")
 
 
 def access_edges(wave, vdd, word):
@@ -82,16 +82,14 @@ def read_stages_to_sense(wave, vdd, word):
             "word": word_waveform(wave, word, vdd, enable)}
 
 
-def read_stages(wave, vdd, trigger_threshold, word):
-    """Stage delays of one read on the stages bench."""
+def read_stages(wave, vdd, trigger_threshold, word, segment):
+    """Stage delays of one read on the stages bench, the dummy stage on the row's own segment."""
     half = vdd / 2
     request, enable, opened = access_edges(wave, vdd, word)
-    triggered = edge(wave, "v(blbd)", trigger_threshold, False, opened)
+    triggered = edge(wave, segment, trigger_threshold, False, opened)
     sense = edge(wave, "v(sae)", half, True, triggered)
-    # The rail of the bit read falls. The other stays in the spacer.
-    rail = min(falling_or_never(wave, name, half, sense) for name in ("v(t)", "v(f)"))
-    if rail == float("inf"):
-        raise MeasureError("neither rail falls after SAE")
+    # The column's DONE rises once one rail of the bit read has left the spacer.
+    rail = edge(wave, "v(done)", half, True, sense)
     return {
         "input": enable - request,
         "word_line": opened - enable,
@@ -101,13 +99,6 @@ def read_stages(wave, vdd, trigger_threshold, word):
         "sense": rail - sense,
         "split": abs(value_at(wave, "v(blb)", sense) - value_at(wave, "v(bl)", sense)),
     }
-
-
-def falling_or_never(wave, name, level, after):
-    try:
-        return edge(wave, name, level, False, after)
-    except MeasureError:
-        return float("inf")
 
 
 WRITE_NAMES = ("v(req)", "v(wlen)", "v(wl0)", "v(det)", "v(ack)")
@@ -141,16 +132,16 @@ def gate_delay(wave, vdd):
     return float(np.mean(delays))
 
 
-COMPLETION_NAMES = ("v(req)", "v(f0)", "v(rdone)", "v(ack)")
+COMPLETION_NAMES = ("v(req)", "v(done0)", "v(rdone)", "v(ack)")
 
 
 def completion_stages(wave, vdd):
-    """Rail to RDONE and RDONE to the ACK pin, for rails that fall after REQ has risen."""
+    """Column DONE to RDONE and RDONE to the ACK pin, for DONE that rises after REQ has risen."""
     half = vdd / 2
     request = edge(wave, "v(req)", half, True, 0.0)
-    rail = edge(wave, "v(f0)", half, False, request)
+    rail = edge(wave, "v(done0)", half, True, request)
     if value_at(wave, "v(ack)", rail) > half:
-        raise MeasureError("ACK is high before the rails fall")
+        raise MeasureError("ACK is high before the columns are done")
     done = edge(wave, "v(rdone)", half, True, rail)
     acknowledged = edge(wave, "v(ack)", half, True, done)
     return {"tree": done - rail, "acknowledge": acknowledged - done}

@@ -171,9 +171,10 @@ class Blocks:
         threshold = measure.printed(logs["thresholds"], "trigger_threshold_v")
         stages = self.folder / "stages"
         far = self.far_read()
-        read_far = measure.read_stages(far, vdd, threshold, "v(wl0)")
+        read_far = measure.read_stages(far, vdd, threshold, "v(wl0)", "v(blbd0)")
         read_near = measure.read_stages(measure.waves(stages / "stages_read_row15.raw",
-                                                      measure.READ_NAMES), vdd, threshold, "v(wl15)")
+                                                      measure.READ_NAMES), vdd, threshold, "v(wl15)",
+                                       "v(blbd3)")
         write = measure.write_stages(measure.waves(stages / "stages_write_row0.raw", measure.WRITE_NAMES),
                                      vdd)
         gate = measure.gate_delay(far, vdd)

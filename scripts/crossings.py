@@ -39,6 +39,7 @@ RUNS = [
     ("read_snm", CROSSINGS, ["--samples", str(SAMPLES), "--at", f"vdd={SNM_VDD:g}"], ("row", "read_snm")),
     ("sense_offset", CROSSINGS, ["--samples", str(SAMPLES)], ("row", "sense_offset_sigma")),
     ("thresholds", LOCKED + CROSSINGS, [], ("figures", ["trigger_threshold_v", "done_threshold_v"])),
+    ("write_trip", LOCKED + CROSSINGS, [], ("figures", ["trip_v"])),
     ("startup", STARTUP_CROSSINGS, [], ("row", "startup")),
 ]
 
@@ -130,8 +131,8 @@ def corner_cells(name, corner):
 def table(results, all_corners):
     lines = ["| Corner | Process | VDD (V) | Temperature (C) | Read SNM at 1.62 V, mean less 3 sigma (mV) "
              "| Sense offset sigma (mV) | Read trigger threshold (V) | BLBD drop to the trigger (V) "
-             "| Write-done threshold (V) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| Write-done threshold (V) | Write trip point (V) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for name in LOCKED + CROSSINGS:
         corner = all_corners[name]
         cells = corner_cells(name, corner)
@@ -141,6 +142,8 @@ def table(results, all_corners):
         figures = results[("thresholds", name)]
         drop = corner["vdd"] - figures["trigger_threshold_v"]
         cells += [f"{figures['trigger_threshold_v']:.3f}", f"{drop:.3f}", f"{figures['done_threshold_v']:.3f}"]
+        trip = results.get(("write_trip", name))
+        cells.append("not run" if trip is None else f"{trip['trip_v']:.3f}")
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

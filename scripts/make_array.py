@@ -3,8 +3,11 @@ import sys
 
 ROWS = 16
 COLUMNS = 16
-# Metal2 over one cell height. The drawn dummy column's BLD extracts 11.1 fF over its 16 cells.
-BITLINE_WIRE_FF_PER_CELL = 0.7
+# Row pitch, taken from the height of the drawn dummy cell in the dummy column's layout script.
+CELL_HEIGHT_UM = 2.75
+# Metal2 bitline, from the extraction of the drawn core.
+WIRE_FF_PER_UM = 0.25
+BITLINE_WIRE_FF_PER_CELL = WIRE_FF_PER_UM * CELL_HEIGHT_UM
 
 
 def array_netlist():

@@ -77,12 +77,13 @@ def test_table_marks_runs_left_out():
                for name in crossings.LOCKED + crossings.CROSSINGS}
     results[("read_snm", "ss_hot")] = {"value": 250.04, "unit": "mV", "limit": "at least 100",
                                        "status": "met on the schematic"}
+    results[("write_trip", "ss_hot")] = {"trip_v": 0.4567}
     lines = crossings.table(results, all_corners).splitlines()
     assert len(lines) == 2 + len(crossings.LOCKED) + len(crossings.CROSSINGS)
     ss_hot = next(line for line in lines if line.startswith("| ss_hot |"))
-    assert "| ss | 1.62 | 125 | 250.0 (met on the schematic) | not run | 1.000 | 0.620 | 0.750 |" in ss_hot
+    assert "| ss | 1.62 | 125 | 250.0 (met on the schematic) | not run | 1.000 | 0.620 | 0.750 | 0.457 |" in ss_hot
     tt = next(line for line in lines if line.startswith("| tt |"))
-    assert "| not run | not run | 1.000 | 0.800 | 0.750 |" in tt
+    assert "| not run | not run | 1.000 | 0.800 | 0.750 | not run |" in tt
 
 
 def test_table_without_thresholds_fails():

@@ -22,7 +22,7 @@ def ramp(times, start, low, high, width=50e-12):
     return np.interp(times, [start, start + width], [low, high])
 
 
-def read_wave(rail_t=None, rail_f=3.0e-9, split_side="bl"):
+def read_wave(done=3.0e-9, split_side="bl", near_fall=None):
     times = np.arange(0, 5e-9, STEP)
     # Each edge is 50 ps wide, so it crosses half supply 25 ps after it starts.
     wave = {
@@ -31,11 +31,13 @@ def read_wave(rail_t=None, rail_f=3.0e-9, split_side="bl"):
         "v(wlen)": ramp(times, 1.5e-9 - 25e-12, 0, VDD),
         "v(wl0)": ramp(times, 1.7e-9 - 25e-12, 0, VDD),
         "v(wl15)": np.zeros_like(times),
-        # BLBD falls at 1 V per ns from 1.8 V at 1.7 ns, through 1.2 V at 2.3 ns.
-        "v(blbd)": np.clip(VDD - np.clip(times - 1.7e-9, 0, None) * 1e9, 0, VDD),
+        # Segment 0 falls at 1 V per ns from 1.8 V at 1.7 ns, through 1.2 V at 2.3 ns. Segment 3 stays high
+        # unless NEAR_FALL starts it falling as fast.
+        "v(blbd0)": np.clip(VDD - np.clip(times - 1.7e-9, 0, None) * 1e9, 0, VDD),
+        "v(blbd3)": (np.clip(VDD - np.clip(times - near_fall, 0, None) * 1e9, 0, VDD) if near_fall
+                     else np.full_like(times, VDD)),
         "v(sae)": ramp(times, 2.5e-9 - 25e-12, 0, VDD),
-        "v(t)": ramp(times, rail_t - 25e-12, VDD, 0) if rail_t else np.full_like(times, VDD),
-        "v(f)": ramp(times, rail_f - 25e-12, VDD, 0) if rail_f else np.full_like(times, VDD),
+        "v(done)": ramp(times, done - 25e-12, 0, VDD) if done else np.zeros_like(times),
     }
     falling = np.clip(VDD - np.clip(times - 1.7e-9, 0, None) * 0.5e9, 0, VDD)
     wave["v(bl)"] = falling if split_side == "bl" else np.full_like(times, VDD)
@@ -48,7 +50,7 @@ def read_wave(rail_t=None, rail_f=3.0e-9, split_side="bl"):
 def test_edge_finds_both_ways_and_after():
     wave = read_wave()
     assert measure.edge(wave, "v(req)", VDD / 2, True, 0) == pytest.approx(1.0e-9, abs=1e-12)
-    assert measure.edge(wave, "v(blbd)", 1.2, False, 0) == pytest.approx(2.3e-9, abs=2e-12)
+    assert measure.edge(wave, "v(blbd0)", 1.2, False, 0) == pytest.approx(2.3e-9, abs=2e-12)
     with pytest.raises(measure.MeasureError):
         measure.edge(wave, "v(req)", VDD / 2, False, 0)
     with pytest.raises(measure.MeasureError):
@@ -56,7 +58,7 @@ def test_edge_finds_both_ways_and_after():
 
 
 def test_read_stages_known_answer():
-    stages = measure.read_stages(read_wave(), VDD, 1.2, "v(wl0)")
+    stages = measure.read_stages(read_wave(), VDD, 1.2, "v(wl0)", "v(blbd0)")
     assert stages["input"] == pytest.approx(0.5e-9, abs=2e-12)
     assert stages["word_line"] == pytest.approx(0.2e-9, abs=2e-12)
     assert stages["dummy"] == pytest.approx(0.6e-9, abs=3e-12)
@@ -67,25 +69,25 @@ def test_read_stages_known_answer():
 
 
 def test_read_stages_split_is_a_magnitude_either_side():
-    left = measure.read_stages(read_wave(split_side="bl"), VDD, 1.2, "v(wl0)")["split"]
-    right = measure.read_stages(read_wave(split_side="blb"), VDD, 1.2, "v(wl0)")["split"]
+    left = measure.read_stages(read_wave(split_side="bl"), VDD, 1.2, "v(wl0)", "v(blbd0)")["split"]
+    right = measure.read_stages(read_wave(split_side="blb"), VDD, 1.2, "v(wl0)", "v(blbd0)")["split"]
     assert left == pytest.approx(right) == pytest.approx(0.4, abs=2e-3)
 
 
-def test_read_stages_take_the_first_rail_in_both_orders():
-    first_t = measure.read_stages(read_wave(rail_t=3.0e-9, rail_f=3.2e-9), VDD, 1.2, "v(wl0)")
-    first_f = measure.read_stages(read_wave(rail_t=3.2e-9, rail_f=3.0e-9), VDD, 1.2, "v(wl0)")
-    assert first_t["sense"] == pytest.approx(0.5e-9, abs=2e-12)
-    assert first_f["sense"] == pytest.approx(0.5e-9, abs=2e-12)
+@pytest.mark.parametrize("segment, dummy", [("v(blbd0)", 0.6e-9), ("v(blbd3)", 0.5e-9)])
+def test_read_stages_follow_the_named_segment(segment, dummy):
+    # Segment 3 falls 0.1 ns before segment 0 does, so each segment gives its own dummy stage.
+    stages = measure.read_stages(read_wave(near_fall=1.6e-9), VDD, 1.2, "v(wl0)", segment)
+    assert stages["dummy"] == pytest.approx(dummy, abs=3e-12)
 
 
-def test_read_stages_fail_without_a_rail():
+def test_read_stages_fail_without_done():
     with pytest.raises(measure.MeasureError):
-        measure.read_stages(read_wave(rail_t=None, rail_f=None), VDD, 1.2, "v(wl0)")
+        measure.read_stages(read_wave(done=None), VDD, 1.2, "v(wl0)", "v(blbd0)")
 
 
 def test_read_stages_word_waveform_counts_from_half_supply():
-    times, volts = measure.read_stages(read_wave(), VDD, 1.2, "v(wl0)")["word"]
+    times, volts = measure.read_stages(read_wave(), VDD, 1.2, "v(wl0)", "v(blbd0)")["word"]
     assert np.interp(0.0, times, volts) == pytest.approx(VDD / 2, abs=0.02)
     assert volts[0] == pytest.approx(measure.WORD_START * VDD, abs=0.01)
 
@@ -328,7 +330,7 @@ def completion_wave(ack_early=False):
     times = np.arange(0, 7e-9, STEP)
     return {"time": times,
             "v(req)": ramp(times, 3.0e-9 - 25e-12, 0, VDD),
-            "v(f0)": ramp(times, 5.1e-9 - 25e-12, VDD, 0),
+            "v(done0)": ramp(times, 5.1e-9 - 25e-12, 0, VDD),
             "v(rdone)": ramp(times, 5.6e-9 - 25e-12, 0, VDD),
             "v(ack)": ramp(times, (2.5e-9 if ack_early else 5.75e-9) - 25e-12, 0, VDD)}
 

@@ -65,10 +65,15 @@ def pattern_names():
     """Vectors the pattern deck leaves, time aside."""
     names = ["v(req)", "v(ack)", "v(rw)", "v(pd)"] + [f"v(a{bit})" for bit in range(4)]
     names += [f"v({pin}{bit})" for pin in ("d", "q") for bit in range(16)]
-    names += [f"v(xdut.{net})" for net in ("sae", "wdone", "rdone", "bld", "blbd", "vddp")]
+    names += [f"v(xdut.{net})" for net in ("sae", "wdone", "rdone", "off", "bld", "vddp")]
+    names += [segment(index) for index in range(4)]
     names += [f"v(xdut.{line}{index})" for line in ("wl", "bl", "blb") for index in range(16)]
     names += [cell(row, column) for row in range(16) for column in range(16)]
     return names + ["i(vcore)", "i(varray)", "i(vsense)", "i(vio)"]
+
+
+def segment(index):
+    return f"v(xdut.blbd{index})"
 
 
 def cell(row, column):
@@ -94,12 +99,14 @@ def build(steps, vdd=VDD):
     Write options: ack_ns, wl_ns, flip_ns {column: ns}, never_flip {column},
     flip_back {column: (flip ns, back ns)} before the flip, wdone_ns, blbd_v,
     rdone_v, rdone_under_v, q_dip {bit: volts}, early_wdone, sae_pulse, sae_wobble, currents_ma.
-    Read options: ack_ns, sae_ns, split_v {column: volts} or a number, q_low_v,
-    q_at_ack {bit: volts}, floor_v, rdone_top_v, tail_ma, currents_ma.
+    Read options: ack_ns, sae_ns, off_ns, loop_ns (OFF to the word line's fall), split_v {column: volts}
+    or a number, q_low_v, q_at_ack {bit: volts}, floor_v, dummy_floor_v, restore_ns (bitline restore after
+    ACK falls), rdone_top_v, tail_ma, currents_ma.
     Both: no_ack, ack_stays, vddp_v (least periphery supply, 98 % of supply by default).
     """
     waves = {name: Pwl(0.0) for name in pattern_names()}
-    high = ["v(xdut.bld)", "v(xdut.blbd)", "v(xdut.vddp)"] + [f"v(q{bit})" for bit in range(16)]
+    high = ["v(xdut.bld)", "v(xdut.vddp)"] + [segment(index) for index in range(4)]
+    high += [f"v(q{bit})" for bit in range(16)]
     high += [f"v(xdut.{side}{column})" for side in ("bl", "blb") for column in range(16)]
     for name in high:
         waves[name] = Pwl(vdd)
@@ -166,8 +173,10 @@ def build(steps, vdd=VDD):
 
 def sense(waves, step, req, ack, ack_fall, vdd, cells):
     sae = req + step.get("sae_ns", 1.2) * NS
+    off = req + step.get("off_ns", 1.1) * NS
     split = step.get("split_v", 0.3)
     floor = step.get("floor_v", 0.2)
+    restore = ack_fall + step.get("restore_ns", 0.0) * NS
     for column in range(16):
         side = "blb" if cells[step["address"], column] else "bl"
         low = waves[f"v(xdut.{side}{column})"]
@@ -175,7 +184,13 @@ def sense(waves, step, req, ack, ack_fall, vdd, cells):
         gap = split.get(column, 0.3) if isinstance(split, dict) else split
         low.point(sae, vdd - gap)
         low.point(sae + 0.3 * NS, floor)
-        low.ramp(ack_fall, vdd)
+        low.ramp(restore, vdd)
+    dummy = waves[segment(step["address"] // 4)]
+    dummy.point(req + 0.2 * NS, vdd)
+    dummy.point(sae, step.get("dummy_floor_v", 0.9))
+    dummy.ramp(ack_fall, vdd)
+    waves[f"v(xdut.wl{step['address']})"].pulse(req + 0.3 * NS, off + step.get("loop_ns", 0.2) * NS, vdd)
+    waves["v(xdut.off)"].pulse(off, ack_fall, vdd)
     waves["v(xdut.sae)"].pulse(sae, ack_fall, vdd)
     rdone = waves["v(xdut.rdone)"]
     rdone.ramp(sae + 0.3 * NS, step.get("rdone_top_v", vdd))
@@ -197,7 +212,7 @@ def store(waves, step, req, ack, ack_fall, vdd, cells):
         waves["v(xdut.wdone)"].pulse(req + 0.1 * NS, req + 0.2 * NS, vdd)
     wdone = req + step.get("wdone_ns", 1.0) * NS
     waves["v(xdut.wdone)"].pulse(wdone, ack_fall, vdd)
-    blbd = waves["v(xdut.blbd)"]
+    blbd = waves[segment(row // 4)]
     blbd.point(req + 0.4 * NS, vdd)
     blbd.point(req + 0.9 * NS, step.get("blbd_v", 0.1))
     blbd.ramp(ack_fall, vdd)
@@ -446,13 +461,62 @@ def test_the_costliest_read_is_named_by_its_word(tmp_path, capsys, swap):
 
 
 @pytest.mark.parametrize("last", [False, True])
-def test_energy_runs_to_the_next_req_or_the_end(tmp_path, capsys, last):
-    # The tail comes after ACK falls, 0.5 ns of 4 mA on the core
-    reads = [read(0), read(0, tail_ma=4.0)][::1 if last else -1]
+def test_energy_window_ends_with_the_restore(tmp_path, capsys, last):
+    # The tail comes after ACK falls, 0.5 ns of 4 mA on the core. It counts only while a bitline is still
+    # restoring, here 0.6 ns after ACK falls.
+    reads = [read(0), read(0, tail_ma=4.0, restore_ns=0.6)][::1 if last else -1]
     figures, _, _ = run(tmp_path, [write(0, checkerboard(0))] + reads, capsys)
     assert figures["read_energy_pj"] == pytest.approx(1.8 * (6.5 + 2.0), abs=1e-4)
     assert figures["energy_core_pj"] == pytest.approx(1.8 * (1.0 + 2.0), abs=1e-4)
     assert figures["energy_io_pj"] == pytest.approx(1.8 * 3.0, abs=1e-4)
+
+
+def test_energy_window_leaves_out_the_next_access(tmp_path, capsys):
+    # With every bitline restored as ACK falls, the tail after it belongs to the next access.
+    figures, _, _ = run(tmp_path, [write(0, checkerboard(0)), read(0, tail_ma=4.0)], capsys)
+    assert figures["read_energy_pj"] == pytest.approx(1.8 * 6.5, abs=1e-4)
+
+
+def test_energy_window_stops_at_the_next_inputs(tmp_path, capsys):
+    # The next write changes A and D 0.1 ns after ACK falls, while the bitlines still restore. The tail that
+    # starts 0.05 ns after ACK falls is counted up to there: half its ramp and 0.03 ns flat, 0.2 pC.
+    steps = [write(0, checkerboard(0)), read(0, tail_ma=4.0, restore_ns=0.6), write(1, checkerboard(1))]
+    figures, _, _ = run(tmp_path, steps, capsys)
+    assert figures["read_energy_pj"] == pytest.approx(1.8 * (6.5 + 0.2), abs=1e-4)
+
+
+def test_word_line_off_and_return_figures(tmp_path, capsys):
+    # OFF at 1.1 ns, the word line down 0.2 ns later. The bitline falls from VDD less 0.3 V at SAE (1.2 ns)
+    # to 0.2 V at 1.5 ns, so at 1.3 ns it is 1.5 - 1.3 / 3 V, and at OFF it is still on its first slope.
+    figures, _, _ = run(tmp_path, BASIC, capsys)
+    assert figures["off_to_word_line_fall_ns"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["swing_at_word_line_fall_v"] == pytest.approx(0.3 + 1.3 / 3, abs=1e-4)
+    assert figures["bitline_drop_at_off_mv"] == pytest.approx(300 * 0.9 / 1.0, abs=1e-2)
+    assert figures["dummy_min_v"] == pytest.approx(0.9, abs=1e-5)
+    assert figures["read_return_ns"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["write_return_ns"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["read_cycle_ns"] == pytest.approx(2.5, abs=1e-4)
+    assert figures["write_cycle_ns"] == pytest.approx(2.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_word_line_off_worst_in_either_order(tmp_path, capsys, swap):
+    slow = dict(loop_ns=0.35, dummy_floor_v=0.7)
+    fast = dict(loop_ns=0.15, dummy_floor_v=1.1)
+    reads = [read(0, **slow), read(1, **fast)][::-1 if swap else 1]
+    figures, _, _ = run(tmp_path, [write(0, checkerboard(0)), write(1, checkerboard(1))] + reads, capsys)
+    assert figures["off_to_word_line_fall_ns"] == pytest.approx(0.35, abs=1e-4)
+    assert figures["dummy_min_v"] == pytest.approx(0.7, abs=1e-5)
+
+
+def test_a_read_without_word_line_fall_leaves_the_loop_out(tmp_path, capsys):
+    vectors, _, _ = build(BASIC)
+    vectors["v(xdut.off)"] = np.zeros_like(vectors["time"])
+    write_raw(tmp_path / "p.raw", vectors)
+    assert pattern_measure.main([str(tmp_path / "p.raw"), "--vdd", "1.8"]) == 0
+    captured = capsys.readouterr()
+    assert "off_to_word_line_fall_ns" not in figures_of(captured.out)
+    assert "off_to_word_line_fall_ns not measured, handshake 2 read has no OFF rise" in captured.err
 
 
 def test_a_wrong_bit_is_an_error(tmp_path, capsys):

@@ -121,6 +121,37 @@ tt (write and read 0x0000 and 0xFFFF at row 15, then 0x5555 at row 0), schematic
   different sense scheme whose latch does not ride the bitlines. Neither is built, so the energy row
   stays pending with 7.15 pJ as its best figure.
 
+The read path was then rebuilt (Seltide architecture, section Revision after the drawn core): a cross-coupled
+latch with gate inputs and its column foot drawn at the column pitch, a dummy bitline in four segments, a
+word-line-off path of four stages, and a data cell with a read current 2.5 times smaller (access and pull-up
+devices L 1.0). Three attempts of that architecture are recorded below. "Pattern" is the pattern bench through
+`signoff sim` at one corner, with the drawn core extracted unless marked schematic.
+
+| Attempt | Worst read at tt (pJ) | core | sense | io | Read REQ to ACK at ss_cold (ns) | Source |
+|---|---|---|---|---|---|---|
+| 4, first cut of the new path | 7.06 | 3.57 | 1.60 | 1.88 | not run | pattern, schematic |
+| 5, amplifier and dummy column resized | ATTEMPT5 |
+| 6, lighter completion, WLEN in OFF | ATTEMPT6 |
+
+- Attempt 4: the amplifier's input pair W 2.0 L 0.5 behind a weak tail, its rails, DONE NAND and Q driver at
+  its foot; each segment's line running down the column to a NAND trigger at its foot; OFF cutting the
+  word-line drivers' shared supply, grounding it and pulling each word line down. Bit errors 0, read REQ to
+  ACK 2.12 ns at tt. The data bitlines had dropped 0.90 V when OFF rose and swung 1.11 V by the word line's
+  fall. The C-element keepers took 0.68 pJ.
+- Attempt 5: the amplifier sized down (pair W 1.5, DONE pull-ups W 0.5, Q NMOS W 0.84), a detector, flag and
+  restore check beside each segment with a wired-OR trigger line, the shared supply cut and not grounded,
+  and the completion tree's first level without keepers.
+- Attempt 6: WLEN folded into OFF so it no longer reaches the row gates, the segments and the trigger line
+  routed on M3, a write driver whose D input sees small gates only, the word-line header and driver sized for
+  the read time at ss_cold.
+- Analysis: the 16 Q pins take 1.13 pJ, and each column's amplifier and foot about 146 fJ from the sense
+  supply and 100 fJ from VDDIO extracted (Design failures, section Amplifier read energy stayed near 146 fJ a
+  column), 3.9 pJ for the columns' outputs alone. The segments stay at 12 fF against 18 fF on a data
+  bitline, so the data bitlines swing about 1.4 V (section Local segment detectors still left the swing near
+  1.5 V). The changes that this analysis names and that were not tried are SAE-gated switches that keep the
+  amplifier's inner drains low while SAE is low, a foot redrawn with F, SA and SAB under 3 fF of wiring,
+  and segment strips whose devices and wiring stay under 6 fF. The row stays pending with its best figure.
+
 ## Held write still drew crowbar current at hot corners
 
 - Seen: the hold bench (REQ held 50 us after ACK) at ff_hot drew 13.2 uA a column from the sense supply in a
@@ -198,3 +229,82 @@ tt (write and read 0x0000 and 0xFFFF at row 15, then 0x5555 at row 0), schematic
   was the bench's own fault.
 - Fix: the T holders run from VDDP, REQ waits 2 ns after PD, and the bench refuses a run whose ACK is high
   before the rails fall.
+
+## Completion keepers took a twelfth of the read energy
+
+- Seen: with the gate-input amplifier, the C-element tree drew 0.68 pJ of the 6.74 pJ read of 0x0000 at tt
+  (short run of the pattern deck with the periphery supply split by block). A bench of the tree alone, sixteen
+  DONE inputs driven by NAND2 gates, gave 0.73 pJ a read and 0.48 ns from DONE to RDONE.
+- Cause: each of the five C-elements toggles a keeper whose two gates are W 0.42 L 4.0, about 28 fF in all,
+  and a keeper strong enough to be cheap (L 1.0) fights the stacks and raised the tree's energy to 1.39 pJ.
+- Fix: the four first-level elements have no keeper. Their outputs float only between the first and the last
+  DONE edge of their group, and the root keeps a keeper whose PMOS is L 0.5 and whose NMOS stays L 4.0 against
+  the slow PMOS stack. The tree bench gives 0.30 pJ, 0.44 ns at tt, and at ss_cold 0.71 ns from DONE to RDONE
+  and 0.74 ns back (1.55 ns with every keeper).
+
+## Segment trigger at the column's foot left the read swing unbounded
+
+- Seen: the first segmented dummy column, drawn and extracted, in a block bench of one data column reading
+  row 0 at tt. The data bitlines had dropped 0.49 V when the segment crossed its trip point and 0.96 V when the
+  trigger reached half supply, the word line fell 0.36 ns after the trigger, and the least data bitline was
+  0.32 V (0.10 V at ss_cold).
+- Cause: every segment ran down the whole column to a NAND of the four segments at its foot, so a segment
+  came to 13 to 15 fF against about 18 fF on a data bitline, and the NAND tripped near 0.94 V at tt. OFF
+  carried about 130 fF (a 16 um header, a supply pull-down, sixteen 3 um word-line pull-downs and the wire
+  across the array) for word lines sized at 160 fF, where the long access gates give about 73 fF.
+- Fix: each segment has its precharge, a detector tripping near 1.2 V and its restore-check gates beside its
+  own four rows, and the detectors pull one shared trigger line as a wired OR. The word-line drivers and the
+  OFF path are sized for the 73 fF word line, and the shared supply is only cut, not grounded.
+
+## Local segment detectors still left the swing near 1.5 V
+
+- Seen: with a detector and flag beside each segment (second attempt), the extracted block bench at tt gave a
+  data drop of 0.81 V when the flag crossed half supply, 1.48 V at SAE, 0.32 ns from the flag to the word
+  line's fall (0.46 ns at ss_cold) and a least data bitline of 0.31 V.
+- Cause: each extracted segment still carries about 7 fF of wire in its strip and its link from the cells,
+  and 12 to 14 fF in all, so it falls only about 1.3 times as fast as a data bitline. The shared trigger line
+  carries 23 fF, and the word line keeps falling at about 2.8 V per ns through the loop.
+- Fix tried (third attempt): WLEN folded into OFF (OFF = NAND(WLEN, TRIGGERB)), so WLEN no longer reaches the
+  16 row gates, each segment routed on M3 at minimum width, and the trigger line on M3. The segment came to
+  12.1 fF, the lighter segment lost the coupling that used to start it 0.08 V low, and the swing stayed (drop
+  at SAE 1.51 V at tt). The three blocks drew 0.13 to 0.27 pJ less a read. A flag a third of a data bitline
+  would need the detector's devices and the strip's wiring under 6 fF together.
+
+## A floating detector flag fired with no split
+
+- Seen: with the detector's output flag left floating outside reads, the trigger fired with no split 1.6 ns
+  after RDENB fell at fs_hot and 8 ns after at ff_hot.
+- Cause: the four lvt detector PMOS leak together, every flag rose to about 0.6 V, and OFF's skewed inverter
+  latched.
+- Fix: the detector is a static gate whose supply is cut outside reads, with a clear device on RDENB. A long
+  load on the flag alone put its channel charge on the flag (a read tripped only at a segment of 0.36 V), so
+  the long device sits under the segment-gated NMOS instead.
+
+## Gate-input amplifier offset at 25 mV with a small pair
+
+- Seen: the first sizing of the gate-input latch (input pair W 1.0 L 0.5, tail W 0.84 L 0.15) gave an offset
+  sigma of 25 mV in 50 mismatch samples at tt, schematic, against the 15 mV limit.
+- Cause: the input gates sit near VDD, so the pair runs at a high overdrive, where its current-factor mismatch
+  counts more than its threshold mismatch. Probing one device at a time, the pair counted fully, the latch
+  NMOS about two thirds as much, the latch PMOS and the precharge hardly at all.
+- Fix: a weak tail (W 0.42 L 0.5) for a lower overdrive, a wider pair and a longer latch NMOS. The drawn cell
+  then gave 7.48 mV (pair W 2.0) and, sized down for energy, 10.86 mV (pair W 1.5 L 0.5, latch NMOS W 0.84
+  L 0.4), both extracted with 50 samples. A pair of W 1.0 with latch NMOS of W 0.64 gave 15.8 mV extracted.
+
+## Coupling between the amplifier's latch nodes in the first drawing
+
+- Seen: 1.3 fF between SA and SAB in the first extraction of the column-pitch amplifier.
+- Cause: four M2 drops at a 0.4 um pitch carried the two nodes side by side to the cross-coupled gates.
+- Fix: one poly gate line on each side, so the nodes no longer run beside each other.
+
+## Amplifier read energy stayed near 146 fJ a column
+
+- Seen: the column-pitch amplifier with its foot drew 146 fJ from the sense supply and 100 fJ from VDDIO for one
+  read of a 0 at tt, extracted (101 and 84 fJ on the schematic), against about 75 and 80 fJ that a 5 pJ read
+  leaves it. SAE to DONE was 1.15 to 1.20 ns at ss_cold, extracted.
+- Cause: with the supply pins split by group on the schematic, the SAE precharge devices took 49 of the 101 fJ,
+  since the inner drains and TAIL return to VDD less Vtn while SAE is low and every read refills the pair's
+  channel. DONE's fixed load of about 7 fF took 23 fJ, the rails 16 fJ, and the extraction adds about 45 fJ,
+  mostly the wiring of F, SA, SAB, DONE and ZERO. The Q pin alone takes 79 fJ from VDDIO.
+- Fix, not yet built: SAE-gated switches between the latch NMOS and the inner drains, so the pair's channel
+  and the drains stay low while SAE is low, and a foot redrawn with F, SA and SAB each under 3 fF of wiring.
