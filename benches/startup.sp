@@ -102,6 +102,19 @@ cload_q15 q15 0 20f
 xload_ack ack 0 0 vdrive vdrive ack_load sky130_fd_sc_hd__buf_2
 cload_ack ack 0 20f
 
+* POWER-UP STATE
+* A cell powered up without noise stays at its metastable point in simulation, as rows 5 and 9 did at
+* ss_cold with the long devices of the data cell. A 0.1 V difference at time 0 stands for the mismatch that
+* decides a real cell's power-up state, here a word of zeros in both rows.
+.ic v(xdut.xarray.xcell_5_0.q)=0 v(xdut.xarray.xcell_5_0.qb)=0.1 v(xdut.xarray.xcell_5_1.q)=0 v(xdut.xarray.xcell_5_1.qb)=0.1 v(xdut.xarray.xcell_5_2.q)=0 v(xdut.xarray.xcell_5_2.qb)=0.1 v(xdut.xarray.xcell_5_3.q)=0 v(xdut.xarray.xcell_5_3.qb)=0.1
+.ic v(xdut.xarray.xcell_5_4.q)=0 v(xdut.xarray.xcell_5_4.qb)=0.1 v(xdut.xarray.xcell_5_5.q)=0 v(xdut.xarray.xcell_5_5.qb)=0.1 v(xdut.xarray.xcell_5_6.q)=0 v(xdut.xarray.xcell_5_6.qb)=0.1 v(xdut.xarray.xcell_5_7.q)=0 v(xdut.xarray.xcell_5_7.qb)=0.1
+.ic v(xdut.xarray.xcell_5_8.q)=0 v(xdut.xarray.xcell_5_8.qb)=0.1 v(xdut.xarray.xcell_5_9.q)=0 v(xdut.xarray.xcell_5_9.qb)=0.1 v(xdut.xarray.xcell_5_10.q)=0 v(xdut.xarray.xcell_5_10.qb)=0.1 v(xdut.xarray.xcell_5_11.q)=0 v(xdut.xarray.xcell_5_11.qb)=0.1
+.ic v(xdut.xarray.xcell_5_12.q)=0 v(xdut.xarray.xcell_5_12.qb)=0.1 v(xdut.xarray.xcell_5_13.q)=0 v(xdut.xarray.xcell_5_13.qb)=0.1 v(xdut.xarray.xcell_5_14.q)=0 v(xdut.xarray.xcell_5_14.qb)=0.1 v(xdut.xarray.xcell_5_15.q)=0 v(xdut.xarray.xcell_5_15.qb)=0.1
+.ic v(xdut.xarray.xcell_9_0.q)=0 v(xdut.xarray.xcell_9_0.qb)=0.1 v(xdut.xarray.xcell_9_1.q)=0 v(xdut.xarray.xcell_9_1.qb)=0.1 v(xdut.xarray.xcell_9_2.q)=0 v(xdut.xarray.xcell_9_2.qb)=0.1 v(xdut.xarray.xcell_9_3.q)=0 v(xdut.xarray.xcell_9_3.qb)=0.1
+.ic v(xdut.xarray.xcell_9_4.q)=0 v(xdut.xarray.xcell_9_4.qb)=0.1 v(xdut.xarray.xcell_9_5.q)=0 v(xdut.xarray.xcell_9_5.qb)=0.1 v(xdut.xarray.xcell_9_6.q)=0 v(xdut.xarray.xcell_9_6.qb)=0.1 v(xdut.xarray.xcell_9_7.q)=0 v(xdut.xarray.xcell_9_7.qb)=0.1
+.ic v(xdut.xarray.xcell_9_8.q)=0 v(xdut.xarray.xcell_9_8.qb)=0.1 v(xdut.xarray.xcell_9_9.q)=0 v(xdut.xarray.xcell_9_9.qb)=0.1 v(xdut.xarray.xcell_9_10.q)=0 v(xdut.xarray.xcell_9_10.qb)=0.1 v(xdut.xarray.xcell_9_11.q)=0 v(xdut.xarray.xcell_9_11.qb)=0.1
+.ic v(xdut.xarray.xcell_9_12.q)=0 v(xdut.xarray.xcell_9_12.qb)=0.1 v(xdut.xarray.xcell_9_13.q)=0 v(xdut.xarray.xcell_9_13.qb)=0.1 v(xdut.xarray.xcell_9_14.q)=0 v(xdut.xarray.xcell_9_14.qb)=0.1 v(xdut.xarray.xcell_9_15.q)=0 v(xdut.xarray.xcell_9_15.qb)=0.1
+
 * SAVED
 .save v(req) v(ack) v(rw) v(a0) v(a1) v(a2) v(a3) v(pd) v(done)
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)

@@ -272,3 +272,126 @@ clone with the drawn core extracted.
        extracted core at tt it outlasted READY and the held REQ was acknowledged at once with Q at 0xFFFF.
        READY now also waits for RDONE and WDONE to be low.
      - startup bench at every corner (``errors``).
+
+Review of the drawn core
+------------------------
+
+The landed drawn core was read again as a designer would, with the tt and ss_cold pattern runs of a
+fresh-clone CI at the worst read (row 0, word 0x0000), and cases B1 to B7 were found. The read path was then
+rebuilt, and the rebuild's plan was reviewed once more by hand calculation from the netlists (C1 to C5 below).
+"Pattern" is the pattern bench through ``signoff sim`` at one corner with the drawn core extracted, "CI" the
+run of ``.ci/run`` on a fresh clone, and "block bench" a private bench of one data column, the dummy column,
+sequencer and row decoder, run while designing and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The word-line pulse could not bound the read swing: the dummy and data bitlines fell together, the
+       trigger fired with the data bitlines 0.64 V down, and the word line fell 0.73 ns later with every bitline
+       at ground. The latch nodes rode the bitlines through the isolation devices.
+     - serious
+     - The amplifier is a cross-coupled latch with gate inputs, so no latch node rides a bitline. The dummy
+       bitline is cut into four segments with a detector beside each, the word line falls through four stages
+       (segment, flag, trigger line, OFF), and the cell's read current is 2.5 times smaller. The segments
+       still extract at about 12 fF against 18 fF on a data bitline, so the data bitlines have dropped about
+       1.3 V when OFF rises and swing about 1.4 V (pattern at tt and ss_cold). The read energy row stays
+       pending (Design failures, section Read energy over the limit on the worst word).
+     - pattern ``bitline_min_v``, ``swing_at_word_line_fall_v``, ``bitline_drop_at_off_mv`` and
+       ``off_to_word_line_fall_ns`` at every corner, ``read_energy_pj`` at tt, ``read_ack_ns`` at ss_cold.
+   * - B2
+     - The amplifier was 24.3 um wide against a 5.6 um column, with 6.5 to 8 fF of wiring on each node, and
+       the dummy rows were drawn at 2.75 um against the 2.6 um of the array's estimate. The wire estimates
+       above the leaves used 0.15 fF per um.
+     - serious
+     - The amplifier and its foot are drawn 5.6 um wide and 19.5 um high, pairs mirrored with dummies. Four nets
+       still carry 3.0 to 4.0 fF of wiring (F, SAE, SA, SAB). The array's bitline estimate follows the drawn
+       2.75 um row, and every estimate left above the leaves uses 0.25 fF per um.
+     - ``signoff/sense_amp.toml`` (DRC, LVS, offset row, the latch-width fault), the layout notes.
+   * - B3
+     - The model's agreement row could not fail, since six of its seven stages were measured on blocks of the
+       macro itself.
+     - serious
+     - Not built here. The model keeps its stages and follows the new amplifier, segments and word-line off
+       through its benches. The stages bench now waits 4 ns after PD falls, since at ss_cold the periphery
+       supply is at half of VDD 1 ns after the release and a request before READY inflated the input stage
+       to 1.75 ns. The model from block parameters is not built yet.
+     - ``model_read_agreement`` and ``model_read_req_to_ack`` at every corner in CI.
+   * - B4
+     - The worst read's energy window ran to the next REQ and paid for the next write's D and RW.
+     - minor
+     - A read's window opens at the previous ACK fall, where its own RW, A and D change, and closes at its ACK
+       fall, or later at the restore of every data bitline and segment, but never past the next access's first
+       input change.
+     - pattern ``read_energy_pj``, tests of the window on synthetic waveforms.
+   * - B5
+     - Neither the datasheet nor a row stated the return-to-zero and cycle times.
+     - minor
+     - The pattern bench prints ``read_return_ns``, ``write_return_ns``, ``read_cycle_ns`` and
+       ``write_cycle_ns``, and the datasheet states them at each corner.
+     - pattern at every corner in CI.
+   * - B6
+     - Every wire estimate is a fixed value, so the RC corners reach only the extracted core.
+     - minor
+     - Stated in the README: the estimates do not follow the RC corners, the extracted dummy column and
+       amplifiers do.
+     - README, Results.
+   * - B7
+     - BLBD undershot to -0.10 V in every read, and ``bitline_min_v`` did not look at it.
+     - minor
+     - ``dummy_min_v`` prints the least segment voltage. The extracted segments stay above -0.06 V at ss_cold
+       and sf_cold, since their own weight damps the access gate's and detector's charge.
+     - pattern ``dummy_min_v`` at every corner.
+
+Review of the read-path revision
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The first budget of the revision did not close, and F ran to the io row at 20 fF or more.
+     - serious
+     - The rails, the column's DONE NAND and its Q NAND and driver sit at the amplifier's foot, so F stays
+       local (4.0 fF of wiring extracted). The README's budget table lists each part against its measured
+       figure by supply.
+     - pattern ``energy_core_pj``, ``energy_sense_pj``, ``energy_io_pj`` at tt.
+   * - C2
+     - Six or seven stages from the trigger to the word line's fall could not reach 0.25 ns.
+     - serious
+     - Four stages: the segment's detector, its flag on the shared trigger line, OFF, and the word line's own
+       pull-down with the drivers' shared supply cut. WLEN is folded into OFF, so WLEN no longer reaches the
+       row gates. From OFF to the word line's fall takes 0.10 ns at tt and 0.19 ns at ss_cold, and from the flag
+       about 0.34 ns at tt in the block bench.
+     - pattern ``off_to_word_line_fall_ns`` at every corner.
+   * - C3
+     - A four times smaller read current by the access device alone would put the write trip point near 0 V
+       at fs_hot.
+     - serious
+     - Access and pull-up devices both L 1.0, for a read current 2.53 times smaller at tt. The write-trip row
+       of our own holds 50 samples at fs_hot and ss_cold at mean less three sigma of at least 0.2 V.
+     - ``write_trip`` at fs_hot and ss_cold, ``read_snm`` at every corner.
+   * - C4
+     - A read word line below VDD would cut the current fivefold at ss_cold and hang reads.
+     - serious
+     - Not used. The word line swings to VDD.
+     - none, the option is dropped.
+   * - C5
+     - An unsegmented dummy bitline cannot be made light enough, and an AND of per-segment flags would hang
+       every read.
+     - serious
+     - Four segments, each with its own precharge, and the trigger is a wired OR of the segments' flags. The
+       restore check before READY and ACK's fall is a NAND of every segment (RESTORED).
+     - pattern and startup at every corner, hold at every corner, read_path with 50 samples.

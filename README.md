@@ -3,11 +3,12 @@
 Seltide is a 16-word by 16-bit self-timed static RAM macro for sky130, built for the packet buffer of a
 low-power radio SoC. It has a four-phase REQ/ACK interface and no clock. Its access time is set by the
 array itself: a dummy column of one 6T cell per row, with a reset device and a flip-sense device, is
-accessed with the addressed row. On a read the dummy bitline sets a trigger latch, which fires sense enable
-and turns the word line off, and ACK rises only when all 16 sense outputs are valid dual-rail pairs. On a
-write the flip of the dummy cell pulls a precharged write-done line low, which ends the write. A column
-reset restores every dummy cell in the return to zero. Every block is a hand-written transistor netlist on
-the kit's 1.8 V devices, and the dummy column and the sense amplifier are also drawn.
+accessed with the addressed row. On a read the dummy cell discharges its four-row segment of the dummy
+bitline, a detector beside the segment pulls a shared trigger line, and the trigger fires sense enable and
+turns the word line off. ACK rises only when all 16 sense outputs are valid dual-rail pairs. On a write the
+flip of the dummy cell pulls a precharged write-done line low, which ends the write. A column reset restores
+every dummy cell in the return to zero. Every block is a hand-written transistor netlist on the kit's 1.8 V
+devices, and the dummy column and the sense amplifier are also drawn.
 
 ## Block diagram
 
@@ -18,18 +19,18 @@ the kit's 1.8 V devices, and the dummy column and the sense amplifier are also d
   |   |    |      |
   |   |  predecoder x2 (while idle)
   v   v    v      |
- sequencer --WLEN--> row_decoder, WLOFFB -----> array 16 x 16 bitcells | dummy_column (16 x 8T), drawn
- (C-gates, READY)        ^                        BL/BLB x 16           | BLD BLBD DONE
-  ^  PCB RST WE RDENB    |                              |               |
-  |                      +--------- OFF ----------------|---- dummy precharge, write driver,
-  |                       column x 16: precharge,  write_driver,        read trigger latch, SAE and
-  |                       sense_amp (drawn), rails T/F                  ISOB drivers, write-done line
-  |                            |          ^ SAE, ISOB                      |          |
-  |                       completion: NAND per column,                    SAE        DET
-  |                       two levels of 4-input C-elements
-  +<------------------------- RDONE                 WDONE = WE and DET
+ sequencer  row_decoder: NOR select, row gate, driver   array 16 x 16 bitcells | dummy_column (16 x 8T), drawn
+ (C-gates,  from a shared supply cut by OFF, and a      BL/BLB x 16            | BLD, BLBD in 4 segments,
+  READY)    pull-down on OFF for each word line   <-OFF------------------------ each with its detector
+  ^  PCB RST WE RDENB WLEN                                   |                 | trigger line, OFF, SAE
+  |                       column x 16: precharge,  write_driver,                 | write-done line, RESTORED
+  |                       sense_amp (drawn): gate-input latch, rails T/F,        |          |
+  |                       DONE NAND and Q driver at its foot <------ SAE --------+         DET
+  |                            | DONE x 16                                                  |
+  |                       completion: two levels of 4-input C-elements                      |
+  +<------------------------- RDONE                      WDONE = WE and DET <----------------+
   |
- io: ACK and Q[15:0] drivers, clamped low in power-down
+ io: ACK driver, clamped low in power-down (Q is clamped at each amplifier's foot)
 ```
 
 ## Pins
@@ -52,28 +53,37 @@ sense enable and word-line-off set, and Q stays valid.
 
 ## Read path
 
-- The word line opens the addressed cell and its dummy cell. The dummy bitline BLBD carries the precharge,
-  a write driver, the trigger and the sequencer's restore sense, and no sense amplifier, so it falls with
-  the data bitlines.
-- The trigger is a latch of an lvt PMOS on BLBD against a long NMOS, set near 1.2 V at tt and held by its
-  own output until RDENB rises. RDENB comes from the sequencer on the always-on supply, so the trigger
-  clears even while VDDP sags in power-down. Its output drives SAE, ISOB (the amplifiers' isolation, also
-  high through a write) and OFF, which ends the word line through WLOFFB without waiting for SAE.
-- Each amplifier is a cross-coupled latch of 0.5 um2 NMOS pairs. Its rail thresholds are NOR gates of a
-  latch node and a local SAEB, so both rails sit in the spacer while SAE is low, and each rail NAND also
-  takes the other rail.
-- The completion tree's root drives RDONE through two static stages from a keeper-held state node.
+- The word line opens the addressed cell and its dummy cell. A data cell reads about 52 uA at tt through its
+  long access device (W 0.42 L 1.0), 2.5 times less than the first cut's cell.
+- The dummy bitline BLBD is cut into four segments of four rows. Each segment has its own precharge, a
+  detector (an lvt PMOS against a weakened NMOS, tripping near 1.19 V at tt) and its restore-check gates in a
+  strip beside its rows. The flags pull one shared trigger line TRIGGERB, a wired OR, since only one segment
+  moves in a read. The line is released in reads only, latched once pulled, and cleared when RDENB rises, so
+  a segment that leaks back while REQ is held changes nothing.
+- OFF = NAND(WLEN, TRIGGERB) opens the word-line drivers' shared supply when WLEN rises and cuts it at the
+  trigger, while a pull-down on each word line takes the word line low. WLEN therefore reaches no row gate.
+  SAE follows the trigger line through a NOR with RDENB, so it is low in writes.
+- Each amplifier is a cross-coupled latch with gate inputs: an NMOS pair on BL and BLB under the latch, its
+  outputs precharged while SAE is low. Skewed inverters and the rail NANDs T = NAND(ONE, F) and
+  F = NAND(ZERO, T) hold both rails in the spacer while SAE is low and never let both fall. The column's DONE
+  NAND and its Q NAND and driver sit at the amplifier's foot.
+- The completion tree's first level has no keepers, and the root's keeper holds RDONE through two static
+  stages.
 
 ## Drawn core
 
-`layout/core.py`, one gdstk script, draws the dummy column (16 dummy cells at a pitch of 2.75 um with the
-dummy precharge, write driver, trigger, SAE, ISOB and OFF drivers and the write-done line) and the sense
-amplifier (latch pairs mirrored about the centre line with dummy devices at the ends). `make layout` writes
-the GDS into build/gds, and `make layout-png` draws doc/dummy_column.png and doc/sense_amp.png from it. Both
-cells sign off in their own analog configurations (signoff/dummy_column.toml, signoff/sense_amp.toml), and
-signoff/seltide.toml simulates them from their extracted layouts with no estimated wire load of their own.
-The layout notes (Drawn core) describe the floorplans. A planted layout fault (a latch device drawn 0.84 um wide) must
-fail LVS.
+`layout/core.py` draws the dummy column and the sense amplifier with gdstk, one module a cell
+(`layout/dummy_column.py`, `layout/sense_amp.py`) on shared device and wire helpers (`layout/draw.py`). The
+dummy column holds 16 dummy cells at a pitch of 2.75 um, a strip beside each four-row segment with its
+precharge, detector, flag and restore check, and under the cells the precharge and write driver of BLD, the
+trigger line's reset and hold, the OFF, SAE and RESTORED gates and the write-done line. The sense amplifier
+with its column foot is one data column wide (5.6 um by 19.5 um), its input and latch pairs mirrored about
+the centre line with dummy devices at the ends. `make layout` writes the GDS into build/gds, and
+`make layout-png` draws doc/dummy_column.png and doc/sense_amp.png from it. Both cells sign off in their own
+analog configurations (signoff/dummy_column.toml, signoff/sense_amp.toml), and signoff/seltide.toml
+simulates them from their extracted layouts with no estimated wire load of their own. The layout notes
+(Drawn core) describe the floorplans. A planted layout fault (a latch NMOS drawn 0.64 um wide, not 0.84 um)
+must fail LVS.
 
 ## Model
 
@@ -82,8 +92,8 @@ corner. It simulates its own block benches and reads its parameters from them, t
 times, the split at SAE and the read-failure probability, and compares a delay chain.
 
 - Read REQ to ACK is the sum of seven stages. Input buffer and sequencer (REQ pin to WLEN), row driver
-  (WLEN to the word line at half supply), dummy discharge, trigger to SAE, sense and rails, completion tree
-  and ACK driver. All but the dummy discharge are measured on the blocks (model/stages.sp with one data
+  (WLEN to the word line at half supply, through OFF and the drivers' supply), dummy discharge of the row's
+  segment, trigger to SAE, sense to the column's DONE, completion tree and ACK driver. All but the dummy discharge are measured on the blocks (model/stages.sp with one data
   column, the dummy column, sequencer, row decoder and the 15 other columns' periphery, and
   model/completion.sp with the tree, sequencer and ACK driver).
 - The dummy discharge solves C dV/dt = -I(V_BL, V_WL(t)) from VDD down to the trigger threshold. C is the
@@ -150,21 +160,46 @@ bench in CI), so A5's crowbar current is gone.
 
 Per corner, from the pattern bench in CI:
 
-| Corner | Read ACK (ns) | Write ACK (ns) | Flip margin (ns) | Split at SAE (mV) | Read energy (pJ) | VDDP droop (%) | CPU of the four processes, checkerboard then inverse, rows 0 to 7 first (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 2.67 | 1.31 | 0.48 | 1760 | 10.09 | 1.86 | 558, 583, 640, 604 |
-| ss_cold | 4.18 | 1.99 | 0.78 | 1599 | 8.01 | 1.51 | 607, 530, 593, 531 |
-| ff_hot | 2.07 | 1.03 | 0.36 | 1898 | 13.32 | 4.07 | 598, 537, 564, 485 |
-| sf_cold | 3.73 | 1.73 | 0.69 | 1600 | 7.84 | 1.58 | 657, 603, 692, 608 |
-| fs_hot | 3.30 | 1.70 | 0.61 | 1492 | 8.67 | 2.00 | 554, 494, 544, 494 |
+| Corner | Read ACK (ns) | Write ACK (ns) | Flip margin (ns) | Split at SAE (mV) | Read energy (pJ) | VDDP droop (%) | Read return to zero (ns) | Read cycle (ns) | Write cycle (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.05 | 2.29 | 0.87 | 1488 | 7.75 | 2.19 | 2.94 | 6.12 | 3.59 |
+| ss_cold | 4.57 | 3.35 | 1.33 | 1485 | 6.16 | 1.83 | 4.67 | 9.42 | 5.32 |
+| ff_hot | 2.46 | 1.86 | 0.65 | 1461 | 10.04 | 4.68 | 2.20 | 4.77 | 2.91 |
+| sf_cold | 4.14 | 2.88 | 1.06 | 1565 | 6.08 | 1.88 | 4.23 | 8.56 | 4.63 |
+| fs_hot | 3.80 | 2.98 | 1.16 | 1053 | 6.37 | 2.19 | 3.50 | 7.44 | 4.79 |
 
-At tt the worst read splits into 5.50 pJ from the core supply (periphery and bitline restore), 2.71 pJ from
-the sense amplifiers and 1.88 pJ from io. Every read bitline still swings fully, which is where most of the
-energy row is lost (Design failures, Read energy over the limit on the worst word, records three attempts
-and the analysis). The drawn amplifier adds the rest: it is 24.3 um wide, not yet folded to a column's
-pitch, and its extracted wiring puts about 8 fF on each of SAEB, SA, SAB, T and F and 6.5 fF on SAE in
-every column. On the schematic a slightly earlier state of the same circuit read 0x0000 with 6.95 pJ and
-in 1.98 ns at tt (pattern bench through `signoff sim`, with the first cut's data bitline wire estimate).
+The read path's own figures, from the same runs:
+
+| Corner | OFF to word-line fall (ns) | Data bitline drop when OFF rises (mV) | Swing at the word line's fall (V) | Least data bitline (V) | Least dummy segment (V) |
+|---|---|---|---|---|---|
+| tt | 0.147 | 1278 | 1.47 | 0.273 | 0.036 |
+| ss_cold | 0.192 | 1306 | 1.46 | 0.115 | -0.054 |
+| ff_hot | 0.131 | 1246 | 1.45 | 0.431 | 0.204 |
+| sf_cold | 0.155 | 1404 | 1.54 | 0.032 | -0.070 |
+| fs_hot | 0.199 | 888 | 1.05 | 0.506 | 0.229 |
+
+The word line now falls within 0.2 ns of OFF at every corner, but the segments, extracted at about 12 fF
+against 18 fF on a data bitline, trip when the data bitlines have already dropped about 1.3 V, so the read
+still swings most of the supply (Design failures, section Local segment detectors still left the swing near
+1.5 V).
+
+At tt the worst read (0x0000 at row 0) draws 7.75 pJ: 3.80 pJ from the core supply (periphery, bitline
+restore and sequencer), 2.26 pJ from the sense amplifiers and 1.68 pJ from io, with 0.01 pJ from the array.
+The budget of the read path's revision against what we measured is below. The by-supply figures are CI's.
+The split of the core supply by block comes from a short run of the pattern deck at tt (write and read 0x0000
+at row 0) with the periphery supply of each block taken through its own meter, on the extracted core and on
+the schematic. It reads the same 7.75 pJ as CI.
+
+| Part | Budget (pJ) | Measured, extracted (pJ) | Schematic (pJ) | Where it is measured |
+|---|---|---|---|---|
+| 16 Q pins, buf_2 input and 20 fF each | 1.13 | 1.13 | 1.13 | the bench's load, 16 x 21.7 fF x VDD^2 |
+| QB, Q drivers, ACK, the read's own input toggles | 0.35 | 0.55 | 0.34 | io supply less the pins |
+| Rails, amplifier internal nodes, DONE | 0.92 | 2.26 | 1.47 | sense supply |
+| Completion tree and RDONE | 0.35 | 0.25 | 0.26 | completion block's meter |
+| Data bitlines | 0.41 | 0.95 | 0.67 | data columns' meter (precharge and write drivers) |
+| Word line, OFF, trigger, SAE and tails, PCB, RST, sequencer | 1.15 | 2.61 | 1.83 | dummy column 1.37, row decoder 0.37, sequencer and the rest 0.87 (schematic 0.83, 0.35, 0.65) |
+| Short-circuit, leakage, estimate error | 0.50 | in the lines above | in the lines above | |
+| Total | 4.81 | 7.75 | 5.70 | |
 
 Start-up in CI, from PD release or REQ to ACK for the reads that cross power-down:
 

@@ -41,7 +41,7 @@ Each figure below names the run that made it and its source.
 | VDD | the sequencer, always on, and through a header the periphery supply VDDP (decoders, precharge, write drivers, dummy column periphery, completion tree) | 1.62 to 1.98 V |
 | VDDA | the 256 data cells and the 16 dummy cells, always on | as VDD |
 | VDDS | the sense amplifiers, through a header of their own (VDDSP) | as VDD |
-| VDDIO | input buffers, the power-down buffer, Q and ACK drivers | as VDD |
+| VDDIO | input buffers, the power-down buffer, the ACK driver, and the Q NAND and driver at each sense amplifier's foot | as VDD |
 
 - VDDA, VDDS and VDDIO are tied to VDD in use. They are separate pins so that the benches can split the
   energy by supply.
@@ -81,7 +81,8 @@ Q     ------------------------------------------------------------------------
 2. ACK rises. In a read all 16 outputs are valid and Q holds the word. In a write the dummy cell has flipped.
 3. REQ falls. The sense amplifiers return to the spacer, Q returns high, and precharge restores the
    bitlines and resets the dummy cell.
-4. ACK falls once both dummy bitlines are restored and no completion is shown. The next access may start.
+4. ACK falls once BLD and every segment of BLBD are restored and no completion is shown. The next access may
+   start.
 
 Bundled-data constraints:
 
@@ -104,7 +105,7 @@ Entry, PD high:
 Exit, PD low:
 
 - VDDP returns and precharge restores the dummy bitlines.
-- READY rises only once PD is low, both dummy bitlines are restored and the completion tree shows no
+- READY rises only once PD is low, BLD and every segment of BLBD are restored and the completion tree shows no
   completion. An access requested while PD is high, or before the dummy bitlines are restored, waits until
   then and is served normally. A read whose REQ was held through a PD pulse is made again.
 

@@ -308,3 +308,15 @@ devices L 1.0). Three attempts of that architecture are recorded below. "Pattern
   mostly the wiring of F, SA, SAB, DONE and ZERO. The Q pin alone takes 79 fJ from VDDIO.
 - Fix, not yet built: SAE-gated switches between the latch NMOS and the inner drains, so the pair's channel
   and the drains stay low while SAE is low, and a foot redrawn with F, SA and SAB each under 3 fF of wiring.
+
+## First read after power-up wrong at ss_cold
+
+- Seen: CI on the rebuilt read path, startup bench at ss_cold: the first read of row 5 returned 0xFFFF, 16
+  wrong bits against the word that power-up left. Every other corner passed.
+- Cause: a bench fault. With the supplies ramped from 0 V and no noise, the data cells of rows 5 and 9 stayed
+  at their metastable point, Q and QB both at 0.61 V, which at -40 C and 1.62 V lies under both thresholds of
+  the long-device cell. The read then saw no split, and the amplifier resolved on its own offset. With the
+  first cut's cell the same rows had resolved during the ramp.
+- Fix: the bench starts each cell of rows 5 and 9 with 0.1 V between Q and QB at time 0, standing for the
+  mismatch that decides a real cell's power-up state (a word of zeros). The startup bench then gave 0 errors at
+  ss_cold through `signoff sim`.

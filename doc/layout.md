@@ -1,9 +1,10 @@
 # Drawn core
 
 The dummy column and the sense amplifier are drawn by one gdstk script, `layout/core.py`, which writes
-`build/gds/dummy_column.gds` and `build/gds/sense_amp.gds` (`make layout`). Every device is placed by hand
-and every wire has its coordinates in the script. Device sizes sit in one table at the top of the script,
-named as in the cell netlists. `make layout-png` redraws the two pictures in this folder from the GDS, in the
+`build/gds/dummy_column.gds` and `build/gds/sense_amp.gds` (`make layout`), one module a cell
+(`layout/dummy_column.py`, `layout/sense_amp.py`) on shared device and wire helpers (`layout/draw.py`).
+Every device is placed by hand and every wire has its coordinates in the script. Device sizes sit in one
+table at the top of each cell's module, named as in the cell netlists. `make layout-png` redraws the two pictures in this folder from the GDS, in the
 kit's layer colours. Both cells are signed off on their extracted netlists by `signoff/dummy_column.toml`
 and `signoff/sense_amp.toml`.
 
@@ -216,32 +217,35 @@ DONE and ZERO and the drawn junctions.
 | Configuration | Check | Result |
 |---|---|---|
 | dummy_column | KLayout DRC (kit deck) and Magic DRC (full rules) | 0 errors |
-| dummy_column | LVS, Magic and netgen | unique match |
-| dummy_column | WDONE after the far dummy cell's flip (dummy_write, extracted) | 0.44 ns tt, 0.76 ns ss_cold, 0.31 ns ff_hot (at least 0 ns) |
+| dummy_column | LVS, Magic and netgen | unique match, 218 devices |
+| dummy_column | WDONE after the far dummy cell's flip (dummy_write, extracted) | 1.05 ns tt, 1.58 ns ss_cold, 0.80 ns ff_hot (at least 0 ns) |
 | sense_amp | KLayout DRC and Magic DRC | 0 errors |
 | sense_amp | LVS, Magic and netgen | unique match |
 | sense_amp | offset sigma, 50 mismatch samples at tt (sense_offset, extracted) | 10.86 mV (at most 15 mV) |
 
-These are from `signoff run signoff/dummy_column.toml` and `signoff run signoff/sense_amp.toml` in CI on
-commit c9e3e0c, except the sense_amp rows, which are from a run of `signoff run signoff/sense_amp.toml` on the
-resized amplifier that has not yet been through CI. The dummy_write bench adds no wire estimate of its own to BLD, BLBD and DONE, which carry
-their drawn wire.
+These are from `signoff run signoff/dummy_column.toml` and `signoff run signoff/sense_amp.toml` on the drawn
+cells as they stand, run while drawing them. The README's results give the same rows from CI. The dummy_write
+bench adds no wire estimate of its own to BLD, BLBD and DONE, which carry their drawn wire.
 
 ## Planted fault
 
 `tests/faults/latch_width.patch` draws the left NMOS of the latch 0.64 um wide, not 0.84 um, as a slip in the
 size table would. The `[[fault]]` entry in `signoff/sense_amp.toml` rebuilds the GDS from the patched script
-and needs LVS to fail, which it does.
+and needs LVS to fail, which it does on the width of `Xlatch_n_left` and its dummy.
 
 Two circuit faults change the layout script and the netlist alike, so LVS still matches and a simulated row
-must catch them (CI on commit c9e3e0c).
+must catch them.
 
-- `tests/faults/write_done_unprecharged.patch` leaves out the precharge device of the write-done line. The
-  dummy column's write_done_after_flip row fails at all three corners, WDONE 61 to 65 ps before the flip.
+- `tests/faults/write_done_unprecharged.patch` leaves out the precharge device of the write-done line. An
+  early WDONE now ends the write of row 15 before the dummy cell flips, so the dummy_write bench prints no
+  `flip_to_wdone_ns` and the dummy column's write_done_after_flip row fails at all three corners.
 - `tests/faults/sense_enable_driver_width.patch` draws the SAE driver's PMOS 1.0 um wide, not 4.0 um. The
-  model's read REQ to ACK, a row of signoff/seltide.toml, reaches 6.01 ns at ss_cold.
+  model's read REQ to ACK, a row of signoff/seltide.toml, reached 5.77 ns at ss_cold against 4.61 ns
+  unpatched (the model bench through `signoff sim` on a patched copy, before CI).
 
 ## Design notes
+
+These notes come from the first drawn amplifier, the isolation latch that the gate-input latch replaced.
 
 - SA always resolved low in the first extracted amplifier, whatever the split. SAB's track ran beside the
   SAE track and took 1.43 fF from it against 0.61 fF on SA, so the rising SAE kicked SAB up. The VSS
