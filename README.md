@@ -117,46 +117,49 @@ times, the split at SAE and the read-failure probability, and compares a delay c
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit c9e3e0c with an empty HOME (the run named
-"CI" here). The dummy column and the sense amplifier are simulated from their extracted layouts (Magic, C
-only) in every bench that holds them, and every other block from its schematic with the kit's transistors,
-junction areas and estimated wire loads. The pattern, startup, hold and dummy_write benches run at each of
-the five locked corners, standby at ff_hot, read_snm with 50 mismatch samples at each corner, sense_offset
-with 50 samples at tt, read_path with 50 samples at tt and ss_cold, dummy_write with 50 samples at
-ss_cold, and the model bench at each corner. The pattern, startup and hold figures are the same as in the
-earlier run on c42fd0f, as the circuits have not changed.
+Every figure below is from `.ci/run` on a fresh clone of commit 7cf7921 with an empty HOME (the run named
+"CI" here), unless it names another run. The dummy column and the sense amplifier are simulated from their
+extracted layouts (Magic, C only) in every bench that holds them, and every other block from its schematic
+with the kit's transistors, junction areas and estimated wire loads. The estimates are fixed capacitors at
+0.25 fF per um and do not follow the RC corners, while the extracted cells do. The pattern, startup, hold,
+dummy_write and model benches run at each of the five locked corners, standby at ff_hot, read_snm with 50
+mismatch samples at each corner, sense_offset with 50 samples at tt, read_path with 50 samples at tt and
+ss_cold, dummy_write with 50 samples at ss_cold and write_trip with 50 samples at fs_hot and ss_cold.
 
 | Row | Limit | Worst | At | Source | Met |
 |---|---|---|---|---|---|
 | Pattern bit errors, all corners | 0 | 0 | every corner | extracted core | yes |
-| Q distance from its rail at ACK | at most 10 % | 0.0014 % | fs_hot | extracted core | yes |
-| Read REQ to ACK | at most 5.0 ns | 4.18 ns | ss_cold | extracted core | yes |
-| Write REQ to ACK | at most 4.0 ns | 1.99 ns | ss_cold | extracted core | yes |
-| ACK after the last flip, least | at least 0 ns | 0.36 ns | ff_hot | extracted core | yes |
-| Bitline split at SAE, least | at least 120 mV | 1492 mV | fs_hot | extracted core | yes |
-| Read handshake energy, worst word (0x0000) | at most 5 pJ | 10.09 pJ | tt | extracted core | no, pending |
-| Sense offset sigma (50 samples) | at most 15 mV | 10.3 mV | tt | extracted amplifier | yes |
-| Read SNM, mean less 3 sigma at 1.62 V (50 samples) | at least 100 mV | 296.5 mV | sf_cold | schematic bitcell | yes |
+| Q distance from its rail at ACK | at most 10 % | 0.006 % | ff_hot | extracted core | yes |
+| Read REQ to ACK | at most 5.0 ns | 4.56 ns | ss_cold | extracted core | yes |
+| Write REQ to ACK | at most 4.0 ns | 3.35 ns | ss_cold | extracted core | yes |
+| ACK after the last flip, least | at least 0 ns | 0.65 ns | ff_hot | extracted core | yes |
+| Bitline split at SAE, least | at least 120 mV | 1053 mV | fs_hot | extracted core | yes |
+| Read handshake energy, worst word (0x0000) | at most 5 pJ | 7.75 pJ | tt | extracted core | no, pending |
+| Sense offset sigma (50 samples) | at most 15 mV | 10.87 mV | tt | extracted amplifier | yes |
+| Read SNM, mean less 3 sigma at 1.62 V (50 samples) | at least 100 mV | 372.4 mV | sf_cold | schematic bitcell | yes |
 | Start-up faults | 0 | 0 | every corner | extracted core | yes |
-| Standby current, PD high (stretch) | at most 20 uA | 8.69 uA | ff_hot | extracted core | yes |
-| Model against transistors, read REQ to ACK | at most 10 % | 1.41 % | ss_cold | model and extracted core | yes |
+| Standby current, PD high (stretch) | at most 20 uA | 4.23 uA | ff_hot | extracted core | yes |
+| Model against transistors, read REQ to ACK | at most 10 % | 1.65 % | sf_cold | model and extracted core | yes |
 
 Rows of our own, from the Design review:
 
 | Row | Limit | Worst | At | Met |
 |---|---|---|---|---|
-| RDONE beyond its rails | at most 50 mV | 35.6 mV | ss_cold | yes |
-| Periphery supply droop | at most 5 % | 4.07 % | ff_hot | yes |
+| RDONE beyond its rails | at most 50 mV | 34.3 mV | ss_cold | yes |
+| Periphery supply droop | at most 5 % | 4.68 % | ff_hot | yes |
 | Q leaves its rail, SAE falls or the word line reopens with REQ held 50 us after a read | 0 | 0 | every corner | yes |
-| Read-path split at SAE, mean less 3 sigma (50 samples) | at least 120 mV | 1600 mV | ss_cold | yes |
-| WDONE after the far dummy flip, 50 samples | at least 0 ns | 0.61 ns | ss_cold | yes |
-| WDONE after the far dummy flip, nominal | at least 0 ns | 0.31 ns | ff_hot | yes |
+| Read-path split at SAE, mean less 3 sigma (50 samples) | at least 120 mV | 1451 mV | tt | yes |
+| WDONE after the far dummy flip, 50 samples | at least 0 ns | 1.40 ns | ss_cold | yes |
+| WDONE after the far dummy flip, nominal | at least 0 ns | 0.79 ns | ff_hot | yes |
 | WDONE pulses before the word line, SAE pulses in writes, ACK before SAE, WDONE with no flip | 0 | 0 | every corner | yes |
-| Extracted sense amplifier offset sigma (its own configuration) | at most 15 mV | 10.3 mV | tt | yes |
-| Model's read REQ to ACK | at most 5.0 ns | 4.24 ns | ss_cold | yes |
+| Static write trip point, mean less 3 sigma (50 samples) | at least 0.2 V | 0.454 V | fs_hot | yes |
+| Extracted sense amplifier offset sigma (its own configuration) | at most 15 mV | 10.87 mV | tt | yes |
+| Model's read REQ to ACK | at most 5.0 ns | 4.61 ns | ss_cold | yes |
 
-A held write draws 21.6 uA against 22.2 uA idle at ff_hot and 7.46 uA against 7.12 uA at fs_hot (hold
-bench in CI), so A5's crowbar current is gone.
+A held write draws 0.09 uA from the sense supply at ff_hot, as little as idle (hold bench in CI), so A5 holds.
+The whole held write draws 18.3 uA at ff_hot against 7.3 uA idle and 5.8 uA at tt against under 0.01 uA
+idle. The difference is the restore check's gates on the written segment, which floats near 0.7 V through a
+write and is not cut off while the write lasts.
 
 Per corner, from the pattern bench in CI:
 
@@ -203,63 +206,63 @@ the schematic. It reads the same 7.75 pJ as CI.
 
 Start-up in CI, from PD release or REQ to ACK for the reads that cross power-down:
 
-| Corner | First read after power-up (ns) | Read held through a PD pulse, from PD fall (ns) | Read woken from sleep, from PD fall (ns) | Errors |
-|---|---|---|---|---|
-| tt | 4.04 | 4.26 | 3.44 | 0 |
-| ss_cold | 7.12 | 8.64 | 5.25 | 0 |
-| ff_hot | 2.79 | 3.00 | 3.20 | 0 |
-| sf_cold | 6.37 | 8.18 | 4.69 | 0 |
-| fs_hot | 4.95 | 5.23 | 5.15 | 0 |
+| Corner | First read after power-up (ns) | Read held through a PD pulse, from PD fall (ns) | Read woken from sleep, from PD fall (ns) | VDDP at the end of the 1 us sleep (V) | Errors |
+|---|---|---|---|---|---|
+| tt | 4.16 | 4.44 | 3.95 | 1.83 | 0 |
+| ss_cold | 6.72 | 7.08 | 5.84 | 1.65 | 0 |
+| ff_hot | 3.13 | 3.27 | 3.45 | 0.56 | 0 |
+| sf_cold | 5.94 | 6.81 | 5.31 | 1.65 | 0 |
+| fs_hot | 4.85 | 4.88 | 5.32 | 0.58 | 0 |
 
-A CI run before c42fd0f had found the start-up row missed at ss_cold. A read cut short by the power-down
-pulse left the read trigger set, because the dummy column's own RDENB inverter sat on the sagging VDDP, and
-the stale rails acknowledged the repeated read and the write after it early. RDENB now comes from the
-sequencer on the always-on supply (Design failures, Write acknowledged at once after a power-down pulse at
-ss_cold).
+The sleep before the woken read is 1 us (3 us before). The periphery supply sags to 0.56 V at ff_hot and
+0.58 V at fs_hot in it, and stays up at the cold corners, where a longer sleep showed nothing more. The bench
+starts rows 5 and 9 with 0.1 V between each cell's nodes, since a noiseless power-up left them metastable at
+ss_cold (Design failures, section First read after power-up wrong at ss_cold).
 
 From the model bench in CI (model, and the whole macro's one write and read of row 0 with the extracted
 core). Seltide datasheet, section Model, has every stage and figure.
 
 | Corner | Read, model (ns) | Read, macro (ns) | Error (%) | Write, model (ns) | Write, macro (ns) | Array read failure (log10) | Delay chain read (ns) | Chain split (mV) | Chain bit failure (log10) | Seltide over chain |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.66 | 2.67 | 0.18 | 1.30 | 1.30 | -3432 | 1.92 | 49.8 | -4.07 | 1.39 |
-| ss_cold | 4.24 | 4.18 | 1.41 | 1.94 | 1.99 | -3468 | 3.15 | 37.9 | -2.68 | 1.34 |
-| ff_hot | 2.06 | 2.07 | 0.49 | 1.02 | 1.03 | -2760 | 1.44 | 54.1 | -4.84 | 1.43 |
-| sf_cold | 3.77 | 3.73 | 0.94 | 1.65 | 1.72 | -3674 | 2.82 | 48.6 | -4.02 | 1.34 |
-| fs_hot | 3.29 | 3.30 | 0.21 | 1.68 | 1.70 | -294 | 2.37 | 18.0 | -1.10 | 1.39 |
+| tt | 3.04 | 3.03 | 0.37 | 2.21 | 2.27 | -982 | 2.23 | 43.8 | -3.29 | 1.36 |
+| ss_cold | 4.61 | 4.54 | 1.38 | 3.26 | 3.33 | -1273 | 3.44 | 35.4 | -2.86 | 1.34 |
+| ff_hot | 2.41 | 2.44 | 1.29 | 1.78 | 1.85 | -855 | 1.74 | 44.2 | -2.58 | 1.38 |
+| sf_cold | 4.19 | 4.13 | 1.65 | 2.79 | 2.86 | -1905 | 3.07 | 14.2 | -0.92 | 1.36 |
+| fs_hot | 3.75 | 3.76 | 0.35 | 2.90 | 2.97 | -450 | 2.82 | 48.9 | -4.20 | 1.33 |
 
-- The chain, sized at ss_cold for three offset sigmas, would read about 1.4 times as fast, since Seltide
-  waits for the dummy bitline and lets the data bitline swing fully. Its margin follows the gates rather than
-  the cells, so at fs_hot it leaves 18 mV and the array would almost surely read a wrong bit.
-- Both planted circuit faults are caught in CI. The unprecharged write-done line gives WDONE 65 ps before the
-  dummy flip at ss_cold. The narrow SAE driver takes the model's read to 6.01 ns at ss_cold (the macro's to
-  5.99 ns) and 5.46 ns at sf_cold.
+- The chain, sized at ss_cold for three offset sigmas, would read about 1.35 times as fast, since Seltide
+  waits for the dummy segment and lets the data bitline swing. Its margin follows the gates rather than the
+  cells, so at sf_cold it leaves 14 mV and a bit fails about once in eight reads.
+- Both planted circuit faults are caught in CI. The unprecharged write-done line ends the write of row 15
+  before the dummy cell flips, so no flip-to-WDONE figure comes out at any corner. The SAE driver drawn at a
+  quarter of its width takes the model's read to 5.77 ns at ss_cold in CI, past the 5.0 ns of our row, and
+  5.30 ns at sf_cold (2.89 to 5.77 ns over the corners).
 
 ## Corners and crossings
 
-Outside CI we ran the whole-macro pattern and startup benches with the extracted core at four crossings
-(ss at 125 C and 1.62 V, ff at -40 C and 1.98 V, fs at -40 C and 1.62 V, ff at 125 C and 1.62 V), and the
-read SNM, sense offset and trigger threshold benches at all five crossings. Every row holds there. The
-closest are the periphery supply droop at ff, -40 C, 1.98 V (4.60 % against 5 %) and the largest offset
-sigma, 10.6 mV at ss, 125 C. Corner crossings gives the tables and says how each run was made.
+Outside CI we ran the whole-macro pattern bench with the extracted core at ss_hot (ss, 125 C, 1.62 V) and
+ff_cold (ff, -40 C, 1.98 V), and the read SNM, sense offset, trigger threshold and write-trip benches at all
+five crossings, on the circuits of commit 7cf7921. Every row of the specification holds there. Our own row on the periphery supply droop is missed at ff_cold, 5.22 % against at most 5 %, and stays listed in signoff/pending. The closest specification figures are the write REQ to ACK at ss_hot, 3.54 ns against 4.0 ns, and the largest offset sigma, 11.5 mV at ff_cold. Corner crossings gives the tables and
+says what was not run.
 
 ## Run time
 
-The CI run above took 100 minutes of wall time on 8 cores, against the 30 minutes aimed at, and the 120
-that bound it. The same circuits took 89 minutes in a run on 5eba89d a little earlier, and 64.5 minutes on
-c42fd0f without the model.
+The CI run above (7cf7921) took 41.2 minutes of wall time on 8 cores and 203.6 minutes of CPU (user 11,933 s and system 284 s), against the 30 minutes of wall time aimed at, the 120 that bound it, and the 240 minutes of CPU that a machine of 2 cores could finish within that bound. Its tests waited about 4 minutes for the pattern bench's memory slots, which crossing runs outside CI held at the end. The run before it, on f75c965 with the same circuits and no other load, took 35.1 minutes and 200.3 minutes of CPU, and failed on the startup row that 7cf7921 fixes.
 
-- The pattern bench runs each pass as two processes of eight rows, four a corner. Each process takes 8.1 to
-  11.5 minutes of CPU (listed per corner above) and 2.66 GB, almost all of it per-device copies of the kit's
-  models, and starts from the array's initial state without an operating point.
+- The pattern bench runs each pass as two processes of eight rows, four a corner. In CI each process took
+  2.5 to 4.2 minutes of CPU (tt 173 to 204 s, ss_cold 222 to 251 s, ff_hot 153 to 167 s, sf_cold 202 to
+  233 s, fs_hot 188 to 216 s), 67 minutes for the whole bench against 167 before, and 2.7 GB each, almost all
+  of it per-device copies of the kit's models. The spice options take `chgtol=1e-13`, which cut a full
+  pattern process's CPU by 32 % on the earlier circuit with ACK within 0.67 % and read energy within 0.2 %
+  of the default. `set xtrtol=2` saved 18 % there on its own and was not combined with it, since the two
+  together were not compared.
 - `.ci/run` runs four sign-off jobs at once, and the pattern processes of every corner share five memory
   slots with the model's whole-macro runs, so at most seven runs of the whole macro (about 18 GB) are held in
-  the 24 GB at once. The pattern bench took the first 40 minutes with only those five processes busy.
-- The five start-up runs (about 9 to 11 minutes of CPU each), standby, the mismatch samples and the model
-  bench took the rest of the 83 minutes of the specification's rows. The model bench takes 11 to 18 minutes
-  of CPU a corner (650 to 1061 s, of which its whole-macro write and read is about 90 s). Its planted fault runs it again at every corner, which took the last 16 minutes.
-- The pattern bench alone is 167 minutes of CPU, so even perfect packing on 8 cores would not reach 30
-  minutes without fewer or shorter whole-macro runs.
+  the 24 GB at once.
+- The start-up bench's sleep is 1 us, not 3 us. The periphery supply sags only at the hot corners, and there
+  it falls to 0.56 V within that time.
+- The specification's rows took 30 minutes of wall time, and the model fault, which reruns the model bench at
+  every corner, about 7 more.
 
 ## Use
 

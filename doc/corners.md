@@ -20,97 +20,71 @@ and 1.8 V draws 8% more NMOS current and 13% less PMOS current at sf than at tt.
 Every run goes through `signoff sim` with the configuration `benches/crossings.toml`. It includes the locked
 limits, adds the five crossings and simulates the dummy column and the sense amplifier from their extracted
 layouts, as signoff/seltide.toml does. It is kept out of `signoff/` because CI signs off every
-configuration there. `make corners` runs `scripts/crossings.py`, which repeats every run below, three at a
+configuration there. `make corners` runs `scripts/crossings.py`, which repeats the runs below, three at a
 time, and prints the results tables.
+
+The figures below come from single `signoff sim` runs on the circuits of commit 7cf7921, with the same
+settings as `make corners`, made one by one outside CI. We ran the whole-macro pattern bench at ss_hot and
+ff_cold, the two crossings that the read path's revision names, and the block benches at all five crossings.
+The pattern at fs_cold and ff_hot_low and the startup bench at the crossings were not run on these circuits.
 
 | Bench | Figure | Corners | Mismatch samples |
 |---|---|---|---|
-| pattern | read and write REQ to ACK, bit errors, bitline split, flip margin, read energy, RDONE and VDDP | ss_hot, ff_cold, fs_cold, ff_hot_low | none |
-| startup | wrong bits, early and missing ACKs across power-up and power-down | ss_hot, ff_cold, fs_cold, ff_hot_low | none |
+| pattern | read and write REQ to ACK, bit errors, bitline split, flip margin, read energy, RDONE and VDDP | ss_hot, ff_cold | none |
 | read_snm | read static noise margin at 1.62 V, mean less three sigma | the five crossings | 50 |
 | sense_offset | sense amplifier input offset, sigma | the five crossings | 50 |
-| thresholds | read trigger and write-done thresholds of the dummy column | the five crossings and the five locked corners | none |
-
-The figures below are from one `make corners` on the present circuit, started while the startup runs at
-the locked corners shared the machine. It ran every pattern, read_snm, sense_offset and thresholds run and
-then stopped, because `signoff sim` exits with 1 whenever a row is missed, as read_energy is at every
-corner, and the script took that for a failed run. The script now keeps a run that finished with a missed
-row. The thresholds bench was then changed (below) and run again at its ten corners, and the startup runs
-were added and made one by one with the script's own command. The tables were printed by the script's
-table functions from the logs of those runs. All figures come from the extracted dummy column and sense
-amplifier with every other block on its schematic.
+| thresholds | segment trigger and write-done thresholds of the dummy column | the five crossings | none |
+| write_trip | static write trip point of a data cell | the five crossings | none |
 
 ## Whole macro at the crossings
 
 | Corner | Process | VDD (V) | Temperature (C) | Read REQ to ACK (ns) | Write REQ to ACK (ns) | Bit errors | Bitline split at SAE (mV) | Flip margin (ns) | Read energy (pJ) | RDONE beyond the rails (mV) | Periphery supply droop (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | 1.62 | 125 | 3.91 | 1.94 | 0 | 1549 | 0.73 | 8.36 | 25.5 | 1.69 |
-| ff_cold | ff | 1.98 | -40 | 1.91 | 0.94 | 0 | 1944 | 0.34 | 12.09 | 22.2 | 4.60 |
-| fs_cold | fs | 1.62 | -40 | 3.25 | 1.63 | 0 | 1590 | 0.62 | 8.09 | 38.4 | 1.75 |
-| ff_hot_low | ff | 1.62 | 125 | 2.76 | 1.36 | 0 | 1560 | 0.47 | 8.56 | 19.1 | 4.16 |
+| ss_hot | ss | 1.62 | 125 | 4.53 | 3.54 | 0 | 1177 | 1.45 | 6.27 | 26.0 | 2.03 |
+| ff_cold | ff | 1.98 | -40 | 2.15 | 1.57 | 0 | 1781 | 0.57 | 9.51 | 28.7 | 5.22 |
 
-| Corner | Process | VDD (V) | Temperature (C) | Start-up errors |
-|---|---|---|---|---|
-| ss_hot | ss | 1.62 | 125 | 0 (met on the schematic) |
-| ff_cold | ff | 1.98 | -40 | 0 (met on the schematic) |
-| fs_cold | fs | 1.62 | -40 | 0 (met on the schematic) |
-| ff_hot_low | ff | 1.62 | 125 | 0 (met on the schematic) |
-
-The startup bench gave no wrong bit and no early or missing ACK at these four crossings. At ff_hot_low the
-periphery supply had leaked to 25 mV by the end of the 3 us sleep, and the read held through the release
-waited for it and was acknowledged 4.37 ns after PD fell.
-
-- Every row that the locked corners judge holds at the four crossings. Read energy is listed for
-  reference, the row itself is judged at tt alone.
-- The closest figures are the periphery supply droop at ff_cold, 4.60 % against at most 5 %, and the flip
-  margin at ff_cold, 0.34 ns.
-- ss_hot reads faster than ss_cold and writes about as fast.
+- Every row of the specification that the locked corners judge holds at both crossings. Read energy is listed
+  for reference, the row itself is judged at tt alone.
+- Our own row on the periphery supply droop (at most 5 %) is missed at ff_cold, 5.22 %, where the first cut's
+  circuits gave 4.60 %. The bitlines now swing nearly as far at a higher restore current, and the word-line
+  drivers' shared supply recharges in the same return to zero. A wider periphery header would mend it, at a
+  little more standby current (4.23 uA at ff_hot against the stretch row's 20 uA). It is not built, and the
+  case is listed in signoff/pending.
+- ss_hot reads about as fast as ss_cold (4.53 against 4.56 ns) and writes slower (3.54 against 3.35 ns), with
+  0.46 ns left to the write limit.
 
 ## Block benches
 
-| Corner | Process | VDD (V) | Temperature (C) | Read SNM at 1.62 V, mean less 3 sigma (mV) | Sense offset sigma (mV) | Read trigger threshold (V) | BLBD drop to the trigger (V) | Write-done threshold (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 | 25 | not run | not run | 1.165 | 0.635 | 0.879 |
-| ss_cold | ss | 1.62 | -40 | not run | not run | 0.942 | 0.678 | 0.763 |
-| ff_hot | ff | 1.98 | 125 | not run | not run | 1.443 | 0.537 | 0.994 |
-| sf_cold | sf | 1.62 | -40 | not run | not run | 0.873 | 0.747 | 0.664 |
-| fs_hot | fs | 1.62 | 125 | not run | not run | 1.270 | 0.350 | 0.953 |
-| ss_hot | ss | 1.62 | 125 | 345.1 (met on the schematic) | 10.6 (met) | 1.114 | 0.506 | 0.860 |
-| ff_cold | ff | 1.98 | -40 | 340.5 (met on the schematic) | 10.3 (met) | 1.247 | 0.733 | 0.912 |
-| sf_hot | sf | 1.62 | 125 | 272.8 (met on the schematic) | 10.4 (met) | 1.043 | 0.577 | 0.759 |
-| fs_cold | fs | 1.62 | -40 | 388.4 (met on the schematic) | 10.2 (met) | 1.094 | 0.526 | 0.867 |
-| ff_hot_low | ff | 1.62 | 125 | 311.1 (met on the schematic) | 10.2 (met) | 1.196 | 0.424 | 0.851 |
+| Corner | Process | VDD (V) | Temperature (C) | Read SNM at 1.62 V, mean less 3 sigma (mV) | Sense offset sigma (mV) | Segment trigger threshold (V) | Segment drop to the trigger (V) | Write-done threshold (V) | Write trip point (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss | 1.62 | 125 | 404.5 (met on the schematic) | 10.3 (met) | 1.155 | 0.465 | 0.860 | 0.568 |
+| ff_cold | ff | 1.98 | -40 | 409.9 (met on the schematic) | 11.5 (met) | 1.265 | 0.715 | 0.912 | 0.775 |
+| sf_hot | sf | 1.62 | 125 | 342.3 (met on the schematic) | 10.9 (met) | 1.061 | 0.559 | 0.759 | 0.614 |
+| fs_cold | fs | 1.62 | -40 | 448.7 (met on the schematic) | 9.9 (met) | 1.137 | 0.483 | 0.867 | 0.537 |
+| ff_hot_low | ff | 1.62 | 125 | 376.8 (met on the schematic) | 10.8 (met) | 1.256 | 0.364 | 0.851 | 0.559 |
 
-- Both rows hold at every crossing. The least read SNM is 272.8 mV at sf_hot, against at least 100 mV.
-  The largest offset sigma is 10.6 mV at ss_hot (extracted amplifier), against at most 15 mV. The locked
-  corners' read SNM and offset rows are judged in CI.
-- The BLBD drop to the trigger is VDD less the trigger threshold, the swing of the dummy bitline before SAE.
-  At the crossings it runs from 0.424 V at ff_hot_low to 0.733 V at ff_cold. The locked corners span
-  0.350 V (fs_hot) to 0.747 V (sf_cold), and the pattern bench judges the bitline split there.
-- The write-done thresholds at the crossings, 0.759 to 0.912 V, lie inside those of the locked corners,
-  0.664 to 0.994 V.
-- No sense_offset sample had both rails low. Samples whose offset lies next to the 0 mV split the bench
-  tries resolve slowly, and both rails sag meanwhile. The deepest sag was 805.7 mV at ff_hot_low, against
-  half supply at 810 mV, and 938.2 mV at ff_cold, against 990 mV. This is a margin of the bench's balanced
-  case only. A read presents a split of at least 1.49 V at every corner in the pattern bench.
+- Both rows hold at every crossing. The least read SNM is 342.3 mV at sf_hot, against at least 100 mV, and
+  the largest offset sigma is 11.5 mV at ff_cold (extracted amplifier), against at most 15 mV.
+- The segment drop to the trigger is VDD less the trigger threshold. At the crossings it runs from 0.364 V at
+  ff_hot_low to 0.715 V at ff_cold. The locked corners span 0.279 V (fs_hot) to 0.756 V (sf_cold) in CI's
+  model bench, and the pattern bench judges the bitline split there.
+- The write trip point stays above 0.53 V at every crossing, against the 0.2 V of our row's bound.
+- No sense_offset sample had both rails low, and the deepest sag of both rails together was 185 mV at ff_cold.
 
 ## Thresholds bench
 
 `benches/thresholds.sp` holds one dummy column with word lines low, reset held, and precharge and write off.
-The bench forces BLBD, RDENB and the write-done line.
+The bench forces the lowest segment of BLBD, RDENB and the write-done line, and holds WLEN high.
 
-- The read trigger threshold is the BLBD voltage at which TRIGGER crosses half supply. The trigger is a
-  latch, and with BLBD high and RDENB low both its states are stable. The first version swept BLBD in DC
-  from a cleared trigger, but at ff_cold every point fell back to source stepping, which landed in the set
-  state, and no threshold came out. The bench now clears the trigger with RDENB, arms it, and lets BLBD
-  fall at about 1 V per us in a transient. TRIGGER must rise once and only after BLBD has started to fall.
-  At tt this reads 1.165 V against 1.171 V from the DC sweep.
-- The write-done threshold is the line voltage at which DET crosses half supply, with BLBD high. DET is a
-  plain inverter, so it is still found in DC, by a sweep in 20 mV steps and then one in 0.5 mV steps
-  around its crossing, with gmin stepping off. A sweep that crosses half supply other than once voids the
-  figure.
+- The segment's trigger threshold is the segment voltage at which the shared trigger line falls through half
+  supply. The line is latched once pulled, so the bench clears it with RDENB, arms it, and lets the segment
+  fall slowly in a transient.
+- The write-done threshold is the line voltage at which DET crosses half supply, with every segment high,
+  found in DC by a coarse sweep and a fine one around its crossing. A sweep that crosses half supply other
+  than once voids the figure.
 
 ## Not run
 
-- The standby bench at the crossings.
+- The pattern bench at fs_cold and ff_hot_low, and the startup and standby benches at the crossings, on the
+  present circuits.
 - The thresholds are taken on nominal devices, without mismatch samples.

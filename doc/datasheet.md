@@ -2,7 +2,8 @@
 
 Seltide is a 16-word by 16-bit static RAM macro for sky130 with a four-phase REQ/ACK interface and no clock.
 A dummy column of one cell per row is accessed with the addressed row and times each access. A read ends
-when all 16 sense outputs are valid dual-rail pairs, a write when the dummy cell has flipped. Every block is
+when all 16 sense outputs are valid dual-rail pairs, a write when the dummy cell has flipped. The dummy
+bitline is cut into four segments, and the sense amplifiers are gate-input latches drawn at the column pitch. Every block is
 a transistor netlist on the kit's 1.8 V devices, and the dummy column and the sense amplifier are also drawn.
 
 ## Runs and sources
@@ -11,8 +12,8 @@ Each figure below names the run that made it and its source.
 
 | Run | What it is |
 |---|---|
-| CI | `.ci/run` on a fresh clone of commit c9e3e0c, the whole sign-off of every configuration, with the model bench and the three planted faults |
-| Crossings | `make corners` at the corner crossings outside CI on commit c42fd0f, whose circuits are those of c9e3e0c (Corner crossings) |
+| CI | `.ci/run` on a fresh clone of commit 7cf7921, the whole sign-off of every configuration, with the model bench and the three planted faults |
+| Crossings | `signoff sim` of the crossings configuration outside CI on the circuits of commit 7cf7921 (Corner crossings) |
 
 | Source | Meaning |
 |---|---|
@@ -111,14 +112,14 @@ Exit, PD low:
 
 | Corner | First read after power-up (ns) | Read held through a PD pulse, from PD fall (ns) | Read woken from sleep, from PD fall (ns) | Start-up faults |
 |---|---|---|---|---|
-| tt | 4.04 | 4.26 | 3.44 | 0 |
-| ss_cold | 7.12 | 8.64 | 5.25 | 0 |
-| ff_hot | 2.79 | 3.00 | 3.20 | 0 |
-| sf_cold | 6.37 | 8.18 | 4.69 | 0 |
-| fs_hot | 4.95 | 5.23 | 5.15 | 0 |
+| tt | 4.16 | 4.44 | 3.95 | 0 |
+| ss_cold | 6.72 | 7.08 | 5.84 | 0 |
+| ff_hot | 3.13 | 3.27 | 3.45 | 0 |
+| sf_cold | 5.94 | 6.81 | 5.31 | 0 |
+| fs_hot | 4.85 | 4.88 | 5.32 | 0 |
 
 Startup bench, extracted core, CI. The first read is timed from REQ, the other two from PD falling. The
-bench also stores a word, holds PD for 3 us and reads it back unchanged.
+bench also stores a word, holds PD for 1 us and reads it back unchanged.
 
 ## Corners
 
@@ -134,20 +135,21 @@ In this kit sf is fast NMOS with slow PMOS and fs the reverse. A row is judged a
 corners unless it names fewer.
 
 The specification allows any supply from 1.62 to 1.98 V and any temperature from -40 to 125 C, so we also
-ran five crossings outside CI (Crossings run, extracted core, read SNM on the schematic bitcell).
+ran the five crossings outside CI (Crossings run, extracted core, read SNM and write trip on the schematic
+bitcell).
 
 | Crossing | Process | VDD (V) | Temperature (C) | RC | Benches | Read REQ to ACK (ns) | Write REQ to ACK (ns) |
 |---|---|---|---|---|---|---|---|
-| ss_hot | ss | 1.62 | 125 | high | pattern, startup, read SNM, sense offset, thresholds | 3.91 | 1.94 |
-| ff_cold | ff | 1.98 | -40 | low | pattern, startup, read SNM, sense offset, thresholds | 1.91 | 0.94 |
-| sf_hot | sf | 1.62 | 125 | typical | read SNM, sense offset, thresholds | not run | not run |
-| fs_cold | fs | 1.62 | -40 | typical | pattern, startup, read SNM, sense offset, thresholds | 3.25 | 1.63 |
-| ff_hot_low | ff | 1.62 | 125 | low | pattern, startup, read SNM, sense offset, thresholds | 2.76 | 1.36 |
+| ss_hot | ss | 1.62 | 125 | high | pattern, read SNM, sense offset, thresholds, write trip | 4.53 | 3.54 |
+| ff_cold | ff | 1.98 | -40 | low | pattern, read SNM, sense offset, thresholds, write trip | 2.15 | 1.57 |
+| sf_hot | sf | 1.62 | 125 | typical | read SNM, sense offset, thresholds, write trip | not run | not run |
+| fs_cold | fs | 1.62 | -40 | typical | read SNM, sense offset, thresholds, write trip | not run | not run |
+| ff_hot_low | ff | 1.62 | 125 | low | read SNM, sense offset, thresholds, write trip | not run | not run |
 
-- Every row that the locked corners judge holds at the crossings.
-- The closest figures are the periphery supply droop at ff_cold, 4.60 % against at most 5 %, the least read
-  SNM, 272.8 mV at sf_hot, and the largest offset sigma, 10.6 mV at ss_hot.
-- Standby current was not run at the crossings.
+- Every row of the specification that the locked corners judge holds at the crossings that ran it.
+- Our own periphery supply droop row is missed at ff_cold, 5.22 % against at most 5 %, and is listed as
+  pending. The closest specification figure is the write REQ to ACK at ss_hot, 3.54 ns against 4.0 ns.
+- The startup and standby benches were not run at the crossings on these circuits.
 
 ## Figures
 
@@ -156,50 +158,66 @@ Rows of the specification, worst over the corners named:
 | Row | Limit | Worst | At | Source | Run | Met |
 |---|---|---|---|---|---|---|
 | Pattern bit errors | 0 | 0 | every corner | extracted core | CI | yes |
-| Q distance from its rail at ACK | at most 10 % | 0.0014 % | fs_hot | extracted core | CI | yes |
-| Read REQ to ACK | at most 5.0 ns | 4.18 ns | ss_cold | extracted core | CI | yes |
-| Write REQ to ACK | at most 4.0 ns | 1.99 ns | ss_cold | extracted core | CI | yes |
-| ACK after the last flip, least | at least 0 ns | 0.36 ns | ff_hot | extracted core | CI | yes |
-| Bitline split at SAE, least | at least 120 mV | 1492 mV | fs_hot | extracted core | CI | yes |
-| Read handshake energy, worst word (0x0000) | at most 5 pJ | 10.09 pJ | tt | extracted core | CI | no, pending |
-| Sense offset sigma, 50 samples | at most 15 mV | 10.3 mV | tt | extracted core | CI | yes |
-| Read SNM at 1.62 V, mean less 3 sigma, 50 samples | at least 100 mV | 296.5 mV | sf_cold | schematic | CI | yes |
+| Q distance from its rail at ACK | at most 10 % | 0.006 % | ff_hot | extracted core | CI | yes |
+| Read REQ to ACK | at most 5.0 ns | 4.56 ns | ss_cold | extracted core | CI | yes |
+| Write REQ to ACK | at most 4.0 ns | 3.35 ns | ss_cold | extracted core | CI | yes |
+| ACK after the last flip, least | at least 0 ns | 0.65 ns | ff_hot | extracted core | CI | yes |
+| Bitline split at SAE, least | at least 120 mV | 1053 mV | fs_hot | extracted core | CI | yes |
+| Read handshake energy, worst word (0x0000) | at most 5 pJ | 7.75 pJ | tt | extracted core | CI | no, pending |
+| Sense offset sigma, 50 samples | at most 15 mV | 10.87 mV | tt | extracted core | CI | yes |
+| Read SNM at 1.62 V, mean less 3 sigma, 50 samples | at least 100 mV | 372.4 mV | sf_cold | schematic | CI | yes |
 | Start-up faults | 0 | 0 | every corner | extracted core | CI | yes |
-| Standby current, PD high (stretch) | at most 20 uA | 8.69 uA | ff_hot | extracted core | CI | yes |
-| Model against transistors, read REQ to ACK | at most 10 % | 1.41 % | ss_cold | model against extracted core | CI | yes |
+| Standby current, PD high (stretch) | at most 20 uA | 4.23 uA | ff_hot | extracted core | CI | yes |
+| Model against transistors, read REQ to ACK | at most 10 % | 1.65 % | sf_cold | model against extracted core | CI | yes |
 
-Rows of our own, from the Design review:
+Rows of our own:
 
 | Row | Limit | Worst | At | Source | Run | Met |
 |---|---|---|---|---|---|---|
-| RDONE beyond its rails | at most 50 mV | 35.6 mV | ss_cold | extracted core | CI | yes |
-| Periphery supply droop | at most 5 % | 4.07 % | ff_hot | extracted core | CI | yes |
+| RDONE beyond its rails | at most 50 mV | 34.3 mV | ss_cold | extracted core | CI | yes |
+| Periphery supply droop | at most 5 % | 4.68 % | ff_hot | extracted core | CI | yes |
 | Q leaves its rail, SAE falls or the word line reopens, REQ held 50 us after a read | 0 | 0 | every corner | extracted core | CI | yes |
-| Read-path split at SAE, mean less 3 sigma, 50 samples | at least 120 mV | 1600 mV | ss_cold | extracted core | CI | yes |
-| WDONE after the far dummy flip, 50 samples | at least 0 ns | 0.61 ns | ss_cold | extracted core | CI | yes |
-| WDONE after the far dummy flip, nominal | at least 0 ns | 0.31 ns | ff_hot | extracted core | CI | yes |
+| Read-path split at SAE, mean less 3 sigma, 50 samples | at least 120 mV | 1451 mV | tt | extracted core | CI | yes |
+| WDONE after the far dummy flip, 50 samples | at least 0 ns | 1.40 ns | ss_cold | extracted core | CI | yes |
+| WDONE after the far dummy flip, nominal | at least 0 ns | 0.79 ns | ff_hot | extracted core | CI | yes |
 | Early WDONE, SAE in writes, ACK before SAE, WDONE with no flip | 0 | 0 | every corner | extracted core | CI | yes |
-| Sense offset sigma of the amplifier alone, 50 samples | at most 15 mV | 10.3 mV | tt | extracted core | CI | yes |
-| Model's read REQ to ACK, row 0 reading 0x0000 | at most 5.0 ns | 4.24 ns | ss_cold | model | CI | yes |
+| Static write trip point, mean less 3 sigma, 50 samples | at least 0.2 V | 0.454 V | fs_hot | schematic | CI | yes |
+| Sense offset sigma of the amplifier alone, 50 samples | at most 15 mV | 10.87 mV | tt | extracted core | CI | yes |
+| Model's read REQ to ACK, row 0 reading 0x0000 | at most 5.0 ns | 4.61 ns | ss_cold | model | CI | yes |
 
-One row is not met. Read energy is 10.09 pJ against 5 pJ, because every read bitline still swings fully and
-the drawn amplifier, not yet folded to a column pitch, adds about 3 pJ of wiring (Design failures, Read
-energy over the limit on the worst word). It is pending after three recorded attempts.
+One row is not met. Read energy is 7.75 pJ against 5 pJ. The 16 Q pins take 1.13 pJ, each amplifier with
+its foot about 146 fJ from the sense supply and 100 fJ from VDDIO, and the dummy segments, extracted at about
+12 fF against 18 fF on a data bitline, let the data bitlines swing about 1.4 V (Design failures, Read energy
+over the limit on the worst word). It is pending after three recorded attempts of the rebuilt read path.
 
 Per corner, pattern bench, extracted core, CI:
 
 | Corner | Read REQ to ACK (ns) | Write REQ to ACK (ns) | Flip margin (ns) | Split at SAE (mV) | Read energy (pJ) | VDDP droop (%) |
 |---|---|---|---|---|---|---|
-| tt | 2.67 | 1.31 | 0.48 | 1760 | 10.09 | 1.86 |
-| ss_cold | 4.18 | 1.99 | 0.78 | 1599 | 8.01 | 1.51 |
-| ff_hot | 2.07 | 1.03 | 0.36 | 1898 | 13.32 | 4.07 |
-| sf_cold | 3.73 | 1.73 | 0.69 | 1600 | 7.84 | 1.58 |
-| fs_hot | 3.30 | 1.70 | 0.61 | 1492 | 8.67 | 2.00 |
+| tt | 3.05 | 2.29 | 0.87 | 1488 | 7.75 | 2.19 |
+| ss_cold | 4.57 | 3.35 | 1.33 | 1485 | 6.16 | 1.83 |
+| ff_hot | 2.46 | 1.86 | 0.65 | 1461 | 10.04 | 4.68 |
+| sf_cold | 4.14 | 2.88 | 1.06 | 1565 | 6.08 | 1.88 |
+| fs_hot | 3.80 | 2.98 | 1.16 | 1053 | 6.37 | 2.19 |
 
-- Read energy is judged at tt alone. There the worst read splits into 5.50 pJ from the core supply, 2.71 pJ
-  from the sense amplifiers and 1.88 pJ from io.
-- A write held 50 us draws 21.6 uA against 22.2 uA idle at ff_hot, and 7.46 uA against 7.12 uA at fs_hot
-  (hold bench, extracted core, CI).
+Return to zero and cycle time, pattern bench, extracted core, CI. The return to zero runs from REQ's fall to
+ACK's fall, the cycle from REQ's rise to ACK's fall, each the worst over the reads or the writes:
+
+| Corner | Read return to zero (ns) | Read cycle (ns) | Write return to zero (ns) | Write cycle (ns) |
+|---|---|---|---|---|
+| tt | 2.94 | 6.12 | 1.17 | 3.59 |
+| ss_cold | 4.67 | 9.42 | 1.77 | 5.32 |
+| ff_hot | 2.20 | 4.77 | 0.94 | 2.91 |
+| sf_cold | 4.23 | 8.56 | 1.56 | 4.63 |
+| fs_hot | 3.50 | 7.44 | 1.68 | 4.79 |
+
+A master that answers each ACK edge at once therefore sees a read cycle of at most 9.4 ns and a write cycle of
+at most 5.3 ns, both at ss_cold. The master's own answer time adds to each.
+
+- Read energy is judged at tt alone. There the worst read splits into 3.80 pJ from the core supply, 2.26 pJ
+  from the sense amplifiers, 1.68 pJ from io and 0.01 pJ from the array.
+- A write held 50 us draws 0.09 uA from the sense supply at ff_hot, as idle, and 18.3 uA in all against
+  7.3 uA idle (hold bench, extracted core, CI). The difference is the restore check on the written segment.
 
 ## Model
 
@@ -210,57 +228,56 @@ model, the whole macro's are extracted core.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Read REQ to ACK, model (ns) | 2.66 | 4.24 | 2.06 | 3.77 | 3.29 |
-| Read REQ to ACK, whole macro (ns) | 2.67 | 4.18 | 2.07 | 3.73 | 3.30 |
-| Model error, at most 10 % (%) | 0.18 | 1.41 | 0.49 | 0.94 | 0.21 |
-| Write REQ to ACK, model (ns) | 1.30 | 1.94 | 1.02 | 1.65 | 1.68 |
-| Write REQ to ACK, whole macro (ns) | 1.30 | 1.99 | 1.03 | 1.72 | 1.70 |
-| Input and sequencer (ns) | 0.460 | 0.672 | 0.376 | 0.585 | 0.567 |
-| Row driver (ns) | 0.153 | 0.233 | 0.120 | 0.202 | 0.195 |
-| Dummy discharge to the trigger threshold, from C dV/dt = -I (ns) | 0.170 | 0.272 | 0.113 | 0.206 | 0.186 |
-| Trigger to SAE (ns) | 0.609 | 0.864 | 0.522 | 0.782 | 0.771 |
-| Sense and rails (ns) | 0.630 | 1.127 | 0.427 | 0.958 | 0.792 |
-| Completion tree (ns) | 0.516 | 0.871 | 0.407 | 0.861 | 0.630 |
-| ACK driver (ns) | 0.122 | 0.196 | 0.091 | 0.175 | 0.147 |
-| Trigger threshold on BLBD (V) | 1.165 | 0.942 | 1.443 | 0.873 | 1.270 |
-| Data and dummy bitline capacitance (fF) | 28.3, 25.4 | 25.7, 26.2 | 29.0, 24.8 | 24.0, 24.8 | 29.6, 26.5 |
-| Cell read current at VDD (uA) | 130.9 | 93.5 | 163.3 | 134.3 | 71.8 |
-| Split at SAE, model (mV) | 1783 | 1619 | 1916 | 1620 | 1498 |
-| Timing margin, the model's split less three offset sigmas (mV) | 1745 | 1581 | 1879 | 1583 | 1460 |
-| Split at SAE, read-path samples, mean and sigma (mV) | 1750, 6.4 | 1604, 2.1 | 1863, 11.6 | 1609, 1.5 | 1448, 38.7 |
-| Sense offset sigma, 10 samples (mV) | 12.6 | 12.6 | 12.4 | 12.4 | 12.6 |
-| Read failure of a word, far row 0 (log10) | -3433 | -3469 | -2761 | -3676 | -295 |
-| Read failure of a word, near row 15 (log10) | -3433 | -3469 | -2761 | -3676 | -295 |
-| Read failure of the whole array (log10) | -3432 | -3468 | -2760 | -3674 | -294 |
-| Delay chain read REQ to ACK (ns) | 1.92 | 3.15 | 1.44 | 2.82 | 2.37 |
-| Delay chain split at SAE (mV) | 49.8 | 37.9 | 54.1 | 48.6 | 18.0 |
-| Delay chain timing margin (mV) | 11.9 | 0.0 | 16.9 | 11.5 | -19.8 |
-| Delay chain read failure of a bit (log10) | -4.07 | -2.68 | -4.84 | -4.02 | -1.10 |
-| Delay chain read failure of the array (log10) | -1.66 | -0.38 | -2.43 | -1.61 | -0.00 |
-| Seltide's read time over the chain's | 1.39 | 1.34 | 1.43 | 1.34 | 1.39 |
+| Read REQ to ACK, model (ns) | 3.04 | 4.61 | 2.41 | 4.19 | 3.75 |
+| Read REQ to ACK, whole macro (ns) | 3.03 | 4.54 | 2.44 | 4.13 | 3.76 |
+| Model error, at most 10 % (%) | 0.37 | 1.38 | 1.29 | 1.65 | 0.35 |
+| Write REQ to ACK, model (ns) | 2.21 | 3.26 | 1.78 | 2.79 | 2.90 |
+| Write REQ to ACK, whole macro (ns) | 2.27 | 3.33 | 1.85 | 2.86 | 2.97 |
+| Input and sequencer (ns) | 0.469 | 0.708 | 0.375 | 0.620 | 0.576 |
+| Row driver, through OFF and the drivers' supply (ns) | 0.329 | 0.500 | 0.257 | 0.470 | 0.368 |
+| Dummy discharge of the segment to the trigger threshold, from C dV/dt = -I (ns) | 0.235 | 0.346 | 0.154 | 0.322 | 0.221 |
+| Trigger to SAE (ns) | 0.641 | 0.924 | 0.555 | 0.826 | 0.819 |
+| Sense to the column's DONE (ns) | 0.811 | 1.212 | 0.648 | 1.053 | 1.101 |
+| Completion tree (ns) | 0.430 | 0.713 | 0.331 | 0.722 | 0.510 |
+| ACK driver (ns) | 0.126 | 0.203 | 0.093 | 0.180 | 0.152 |
+| Trigger threshold on a segment (V) | 1.191 | 0.968 | 1.539 | 0.864 | 1.341 |
+| Data bitline and segment capacitance (fF) | 19.1, 10.3 | 19.7, 10.5 | 18.6, 10.3 | 18.5, 10.3 | 20.1, 10.6 |
+| Cell read current at VDD (uA) | 51.7 | 43.3 | 56.1 | 54.9 | 27.8 |
+| Split at SAE, model (mV) | 1475 | 1460 | 1463 | 1517 | 1079 |
+| Timing margin, the model's split less three offset sigmas (mV) | 1435 | 1425 | 1415 | 1481 | 1041 |
+| Split at SAE, read-path samples, mean and sigma (mV) | 1500, 17.4 | 1495, 15.0 | 1471, 17.1 | 1572, 10.8 | 1072, 20.0 |
+| Sense offset sigma, 10 samples (mV) | 13.3 | 11.8 | 15.8 | 12.1 | 12.7 |
+| Read failure of a word, far row 0 (log10) | -982 | -1274 | -856 | -1905 | -451 |
+| Read failure of a word, near row 15 (log10) | -986 | -1278 | -857 | -1911 | -451 |
+| Read failure of the whole array (log10) | -982 | -1273 | -855 | -1905 | -450 |
+| Delay chain read REQ to ACK (ns) | 2.23 | 3.44 | 1.74 | 3.07 | 2.82 |
+| Delay chain split at SAE (mV) | 43.8 | 35.4 | 44.2 | 14.2 | 48.9 |
+| Delay chain timing margin (mV) | 3.9 | 0.0 | -3.3 | -22.0 | 10.8 |
+| Delay chain read failure of a bit (log10) | -3.29 | -2.86 | -2.58 | -0.92 | -4.20 |
+| Delay chain read failure of the array (log10) | -0.91 | -0.52 | -0.31 | 0.00 | -1.79 |
+| Seltide's read time over the chain's | 1.36 | 1.34 | 1.38 | 1.36 | 1.33 |
 
-- The model's read REQ to ACK lies within 1.5 % of the whole macro's at every corner, against the 10 % that
-  the specification allows. Its write lies within 4 %.
-- A read fails when the split at SAE and the amplifier's offset sum below zero. With a split of 1.5 to 1.9 V
-  against at most 40 mV of split sigma and 13 mV of offset sigma, no corner comes near. fs_hot, whose
-  read-path split varies most, is still below 10^-290 for the whole array. Every address lies between the far
-  and near rows, which agree because the netlists lump each bitline and word line.
-- The delay chain is sized at ss_cold for a split of three offset sigmas (38 mV), which takes 2.6 gate delays
-  of a fan-out-of-four inverter from WLEN. It reads 1.34 to 1.43 times as fast as Seltide, since Seltide waits
-  for the dummy bitline and then lets the data bitline swing fully (the cost shows in the read energy row).
-  But the chain's margin follows the gates, not the cells. At fs_hot, with slow NMOS cells and fast PMOS, it
-  leaves 18 mV, and the array would read wrongly almost surely. Even at its own corner, ss_cold, a bit reads
-  wrongly once in 480 reads and a word once in 30. Seltide's ratio at tt is 1.39 and at ff_hot 1.43.
-- The offset sigma of 10 samples (12.4 to 12.6 mV) is above the 10.3 mV of the 50-sample row, as 10 samples
-  allow. The model's failure figures use its own.
+- The model's read REQ to ACK lies within 1.7 % of the whole macro's at every corner, against the 10 % that
+  the specification allows. Its write lies within 4 %. Six of its seven stages are still measured on blocks
+  of the macro itself, so the row says little of the model's equations (Design review, B3).
+- A read fails when the split at SAE and the amplifier's offset sum below zero. With a split of 1.05 to 1.5 V
+  against at most 20 mV of split sigma and 16 mV of offset sigma, no corner comes near. The far and near rows
+  differ only by their segments and word-line drivers, since the netlists lump each bitline and word line.
+- The delay chain is sized at ss_cold for a split of three offset sigmas (35 mV), which takes 5.4 gate delays
+  of a fan-out-of-four inverter from WLEN. It reads 1.33 to 1.38 times as fast as Seltide, since Seltide waits
+  for the dummy segment and then lets the data bitline swing (the cost shows in the read energy row). But the
+  chain's margin follows the gates, not the cells. At sf_cold it leaves 14 mV and a bit reads wrongly about
+  once in eight reads, and at ff_hot its margin is negative.
+- The offset sigma of 10 samples (11.8 to 15.8 mV) scatters around the 10.87 mV of the 50-sample row, as
+  10 samples allow. The model's failure figures use its own.
 
 ## Planted faults
 
 | Fault | Configuration | Must fail | Result |
 |---|---|---|---|
-| The left latch NMOS of the sense amplifier drawn 0.84 um wide, not 1.0 um | sense_amp | LVS | refused by LVS (CI) |
-| The write-done line drawn and netlisted with no precharge device | dummy_column | write_done_after_flip, WDONE after the far dummy cell has flipped | caught at all three corners, WDONE 61 to 65 ps before the flip (CI) |
-| The SAE driver's PMOS drawn and netlisted 1.0 um wide, not 4.0 um | seltide | model_read_req_to_ack, the model's read REQ to ACK within 5.0 ns | caught, the model's read 6.01 ns at ss_cold and 5.46 ns at sf_cold, 2.58 to 6.01 ns over the corners (CI). The whole macro's read moves with it, 5.99 ns at ss_cold |
+| The left latch NMOS of the sense amplifier drawn 0.64 um wide, not 0.84 um | sense_amp | LVS | refused by LVS (CI) |
+| The write-done line drawn and netlisted with no precharge device | dummy_column | write_done_after_flip, WDONE after the far dummy cell has flipped | caught at all three corners: the early WDONE ends the write before the dummy flips, so no figure comes out (CI) |
+| The SAE driver's PMOS drawn and netlisted 1.0 um wide, not 4.0 um | seltide | model_read_req_to_ack, the model's read REQ to ACK within 5.0 ns | caught, the model's read 5.77 ns at ss_cold and 5.30 ns at sf_cold, 2.89 to 5.77 ns over the corners (CI) |
 
 Seltide has no synthesized logic, since the sequencer and the completion tree are transistor circuits, so
 it has no logic fault and no OpenROAD flow.
