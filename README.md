@@ -300,7 +300,7 @@ copy, each of which must fail its check.
 | Path | Content |
 |---|---|
 | cells/ | one block a file: the leaf cells, and array, column and seltide above them |
-| layout/ | the gdstk script of the drawn core and the picture script |
+| layout/ | the gdstk script of the drawn core, one module a drawn cell on shared helpers, and the picture script |
 | benches/ | ngspice decks, the SystemVerilog handshake masters and the measurement scripts |
 | signoff/ | the configurations, the locked limits and the pending list |
 | model/ | the model's equations, its block benches, their measurement and the model bench |

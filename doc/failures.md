@@ -130,20 +130,23 @@ devices L 1.0). Three attempts of that architecture are recorded below. "Pattern
 | Attempt | Worst read at tt (pJ) | core | sense | io | Read REQ to ACK at ss_cold (ns) | Source |
 |---|---|---|---|---|---|---|
 | 4, first cut of the new path | 7.06 | 3.57 | 1.60 | 1.88 | not run | pattern, schematic |
-| 5, amplifier and dummy column resized | ATTEMPT5 |
-| 6, lighter completion, WLEN in OFF | ATTEMPT6 |
+| 5, amplifier and dummy column resized | not run as one state | | | | not run | block benches, below |
+| 6, WLEN in OFF, lighter segments, resized rows | 7.75 | 3.80 | 2.26 | 1.68 | 4.56 | CI on 7cf7921 |
 
-- Attempt 4: the amplifier's input pair W 2.0 L 0.5 behind a weak tail, its rails, DONE NAND and Q driver at
-  its foot; each segment's line running down the column to a NAND trigger at its foot; OFF cutting the
-  word-line drivers' shared supply, grounding it and pulling each word line down. Bit errors 0, read REQ to
+- Attempt 4: the amplifier's input pair W 2.0 L 0.5 behind a weak tail, with its rails, DONE NAND and Q
+  driver at its foot. Each segment's line ran down the column to a NAND trigger at its foot, and OFF cut the
+  word-line drivers' shared supply, grounded it and pulled each word line down. Bit errors 0, read REQ to
   ACK 2.12 ns at tt. The data bitlines had dropped 0.90 V when OFF rose and swung 1.11 V by the word line's
   fall. The C-element keepers took 0.68 pJ.
 - Attempt 5: the amplifier sized down (pair W 1.5, DONE pull-ups W 0.5, Q NMOS W 0.84), a detector, flag and
   restore check beside each segment with a wired-OR trigger line, the shared supply cut and not grounded,
-  and the completion tree's first level without keepers.
+  and the completion tree's first level without keepers. Its blocks were measured apart: the amplifier drew
+  146 fJ from the sense supply and 100 fJ from VDDIO a column, extracted, and the segments' block bench gave a
+  data drop of 1.48 V at SAE at tt. The whole macro was not run in this state.
 - Attempt 6: WLEN folded into OFF so it no longer reaches the row gates, the segments and the trigger line
   routed on M3, a write driver whose D input sees small gates only, the word-line header and driver sized for
-  the read time at ss_cold.
+  the read time at ss_cold. On the schematic the same read draws 5.70 pJ (a short run of the pattern deck at
+  tt), so the extraction adds about 2 pJ, mostly in the amplifiers (0.8 pJ) and the dummy column (0.5 pJ).
 - Analysis: the 16 Q pins take 1.13 pJ, and each column's amplifier and foot about 146 fJ from the sense
   supply and 100 fJ from VDDIO extracted (Design failures, section Amplifier read energy stayed near 146 fJ a
   column), 3.9 pJ for the columns' outputs alone. The segments stay at 12 fF against 18 fF on a data
