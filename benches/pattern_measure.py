@@ -105,7 +105,7 @@ def vector_names():
     names += [f"v(xdut.{net})" for net in ("sae", "wdone", "rdone", "off", "bld", "vddp")]
     names += segment_names()
     names += [f"v(xdut.wl{row})" for row in range(WORDS)]
-    names += [f"v(xdut.{side}{column})" for side in ("bl", "blb") for column in range(BITS)]
+    names += bitline_names()
     names += [current for _, current in SUPPLIES]
     return names
 

@@ -89,14 +89,14 @@ def read_stages(wave, vdd, trigger_threshold, word, segment):
     triggered = edge(wave, segment, trigger_threshold, False, opened)
     sense = edge(wave, "v(sae)", half, True, triggered)
     # The column's DONE rises once one rail of the bit read has left the spacer.
-    rail = edge(wave, "v(done)", half, True, sense)
+    column_done = edge(wave, "v(done)", half, True, sense)
     return {
         "input": enable - request,
         "word_line": opened - enable,
         "word": word_waveform(wave, word, vdd, enable),
         "dummy": triggered - opened,
         "trigger": sense - triggered,
-        "sense": rail - sense,
+        "sense": column_done - sense,
         "split": abs(value_at(wave, "v(blb)", sense) - value_at(wave, "v(bl)", sense)),
     }
 
@@ -139,12 +139,12 @@ def completion_stages(wave, vdd):
     """Column DONE to RDONE and RDONE to the ACK pin, for DONE that rises after REQ has risen."""
     half = vdd / 2
     request = edge(wave, "v(req)", half, True, 0.0)
-    rail = edge(wave, "v(done0)", half, True, request)
-    if value_at(wave, "v(ack)", rail) > half:
+    column_done = edge(wave, "v(done0)", half, True, request)
+    if value_at(wave, "v(ack)", column_done) > half:
         raise MeasureError("ACK is high before the columns are done")
-    done = edge(wave, "v(rdone)", half, True, rail)
+    done = edge(wave, "v(rdone)", half, True, column_done)
     acknowledged = edge(wave, "v(ack)", half, True, done)
-    return {"tree": done - rail, "acknowledge": acknowledged - done}
+    return {"tree": done - column_done, "acknowledge": acknowledged - done}
 
 
 BITLINE_NAMES = ("i(vbitline)", "i(vdummy)")
