@@ -337,11 +337,11 @@ sequencer and row decoder, run while designing and not kept.
        ``write_cycle_ns``, and the datasheet states them at each corner.
      - pattern at every corner in CI.
    * - B6
-     - Every wire estimate is a fixed value, so the RC corners reach only the extracted core.
+     - Every wire estimate and every extracted capacitor is a fixed value, and Seltide uses none of the kit's
+       resistors or capacitors, so the RC corners change no figure.
      - minor
-     - Stated in the README: the estimates do not follow the RC corners, the extracted dummy column and
-       amplifiers do.
-     - README, Results.
+     - Stated in the README's Results and under the datasheet's Corners table.
+     - README, Results, and the datasheet, Corners.
    * - B7
      - BLBD undershot to -0.10 V in every read, and ``bitline_min_v`` did not look at it.
      - minor
@@ -395,3 +395,8 @@ Review of the read-path revision
      - Four segments, each with its own precharge, and the trigger is a wired OR of the segments' flags. The
        restore check before READY and ACK's fall is a NAND of every segment (RESTORED).
      - pattern and startup at every corner, hold at every corner, read_path with 50 samples.
+   * - C6
+     - The datasheet named no load on Q or ACK, yet a heavier Q load lets ACK precede valid data.
+     - minor
+     - The datasheet's Pins section limits each to one buf_2 input and 20 fF.
+     - pattern ``level_error_pct``, every corner.

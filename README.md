@@ -120,11 +120,11 @@ times, the split at SAE and the read-failure probability, and compares a delay c
 Every figure below is from `.ci/run` on a fresh clone of commit 7cf7921 with an empty HOME (the run named
 "CI" here), unless it names another run. The dummy column and the sense amplifier are simulated from their
 extracted layouts (Magic, C only) in every bench that holds them, and every other block from its schematic
-with the kit's transistors, junction areas and estimated wire loads. The estimates are fixed capacitors at
-0.25 fF per um and do not follow the RC corners, while the extracted cells do. The pattern, startup, hold,
-dummy_write and model benches run at each of the five locked corners, standby at ff_hot, read_snm with 50
-mismatch samples at each corner, sense_offset with 50 samples at tt, read_path with 50 samples at tt and
-ss_cold, dummy_write with 50 samples at ss_cold and write_trip with 50 samples at fs_hot and ss_cold.
+with the kit's transistors, junction areas and wire loads estimated at 0.25 fF per um. The estimates and the
+extracted cells' capacitors are fixed values, so no figure follows the RC corners. The pattern, startup,
+hold, dummy_write and model benches run at each of the five locked corners, standby at ff_hot, read_snm
+with 50 mismatch samples at each corner, sense_offset with 50 samples at tt, read_path with 50 samples at
+tt and ss_cold, dummy_write with 50 samples at ss_cold and write_trip with 50 samples at fs_hot and ss_cold.
 
 | Row | Limit | Worst | At | Source | Met |
 |---|---|---|---|---|---|

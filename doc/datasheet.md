@@ -35,6 +35,9 @@ Each figure below names the run that made it and its source.
 | VDD, VDDA, VDDS, VDDIO | supply | See Supplies |
 | VSS | ground | |
 
+Q and ACK are specified for at most one sky130_fd_sc_hd__buf_2 input and 20 fF of wire each. A heavier
+load on Q was seen to let ACK rise before Q is within 10 % of its rail.
+
 ## Supplies
 
 | Supply | Feeds | Range |
@@ -130,6 +133,8 @@ bench also stores a word, holds PD for 1 us and reads it back unchanged.
 | ff_hot | ff | 1.98 | 125 | low |
 | sf_cold | sf | 1.62 | -40 | typical |
 | fs_hot | fs | 1.62 | 125 | typical |
+
+The RC column selects only the kit's resistor and capacitor models, which Seltide does not use.
 
 In this kit sf is fast NMOS with slow PMOS and fs the reverse. A row is judged at every one of these
 corners unless it names fewer.
